@@ -1,0 +1,59 @@
+comet_sar power-up with VREF ahead of VDD
+.param vdd=1.2 vref=1.0 period=416.667n vcm_in=0.5 vin_diff=0.3
+.include spice/cdac_half_wires.spice
+.include spice/comet_sar.spice
+.include build/synth/sar_ctrl.spice
+
+* VREF settles first, VDD ramps 2 us later, inputs follow VDD
+vvref vref_pin 0 pwl(0 0 1u {vref})
+rvref vref_pin vref 10
+vvdd vdd_pin 0 pwl(0 0 3u 0 5u {vdd})
+rvdd vdd_pin vdd 2
+vbench bench 0 pwl(0 0 3u 0 5u {vdd})
+vsrcp srcp 0 pwl(0 0 6u 0 7u {vcm_in+vin_diff/2})
+vsrcn srcn 0 pwl(0 0 6u 0 7u {vcm_in-vin_diff/2})
+rinp srcp vinp 1k
+rinn srcn vinn 1k
+
+* clock runs from the start; reset is released at 8 us, while the clock is high
+vclk clk_src 0 pulse(0 {vdd} {period/2} 1n 1n {period/2-1n} {period})
+xclk clk clk_src bench 0 sg13g2_buf_2
+vrst rst_src 0 pwl(0 0 {19.7*period} 0 {19.7*period+1n} {vdd})
+xrst rst_n rst_src bench 0 sg13g2_buf_1
+
+.include benches/comet_sar_dut.inc
+
+.save v(vdd) v(vref) v(valid) i(vvdd) i(vvref) v(dout9) v(dout8) v(dout7) v(dout6)
++ v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0)
+.tran 10n {34*period}
+
+* same solver settings as the convert bench, for the same reason
+.option reltol=1e-3 abstol=1e-9
+
+.control
+run
+let ivref_ua = -i(vvref)*1e6
+let ivdd_ua = -i(vvdd)*1e6
+meas tran vref_before_vdd_ua avg ivref_ua from=1.5u to=3u
+meas tran vref_peak_ua max ivref_ua from=1.5u to=8u
+meas tran vref_min_ua min ivref_ua from=1.5u to=8u
+meas tran vdd_peak_ua max ivdd_ua from=3u to=8u
+let valid_mid = v(valid) - 0.5*v(vdd)
+meas tran tvalid when valid_mid=0 rise=1
+let tread = tvalid + 100e-9
+let code = 0
+let bit = 9
+while bit >= 0
+  meas tran level find v(dout$&bit) at=$&tread
+  meas tran rail find v(vdd) at=$&tread
+  if level > 0.5*rail
+    let code = code + 2^bit
+  end
+  let bit = bit - 1
+end
+let first_code = code
+let first_valid_us = tvalid*1e6
+print vref_before_vdd_ua vref_peak_ua vref_min_ua vdd_peak_ua first_valid_us first_code
+wrdata power_up_waves.txt ivref_ua ivdd_ua v(vdd) v(vref) v(valid)
+.endc
+.end

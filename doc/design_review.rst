@@ -1,0 +1,117 @@
+Design review
+=============
+
+The plan of comet_sar was reviewed before design work by reviewers who had no
+part in it. Each finding below names its failing case, the fix taken into the
+design and the test or run that covers it, with the result that the project
+has so far. A finding whose part is not built yet says so. Figures come from
+``signoff sim signoff/comet_sar.toml BENCH --corner CORNER`` on the schematic
+unless a row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 24 17 18
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+     - Result
+   * - R1
+     - Raw codes of model and transistors must agree within 1 LSB, so the
+       model's gain must match within 0.25 %. A model of unit weights, one
+       parasitic ratio and one offset misses the comparator input
+       capacitance, odd switch injection, the series trim paths and droop,
+       and differs by several LSB.
+     - high
+     - The model takes its parameters from a front-end bench built from the
+       convert deck's netlists and wire loads, and agreement is computed in
+       the convert post script on the same inputs.
+     - agreement row at every corner, and a model unit test with a known
+       capacitance or offset step.
+     - Not yet run. The model and the front-end bench are not built, and the
+       agreement row is on the pending list.
+   * - R2
+     - The trim weight ignored the parasitic p of trim node X. With p of 1.7
+       units code 8 gives 0.91 unit, and with X beside the top plate 1.39
+       units, adding up to 0.8 LSB to the eight-input fit.
+     - high
+     - X islands ringed by VSS, trim_reset beside each island, a = 2
+       always-on units, and a set from the extracted p.
+     - trim_weight bench stepping each of C8 to C5 at codes 0, 8 and 15, on
+       the extracted cdac_half at every corner.
+     - First look on the schematic with the estimated p of about one unit
+       (TRIM_WEIGHT_RESULT). The extracted run waits for the drawn array and
+       stays on the pending list.
+   * - R3
+     - CI did not close within 150 CPU minutes: nine whole-converter runs of
+       7 to 18 CPU minutes, six extractions and a brute-force trim search.
+     - high
+     - Agreement moved into convert's post script, bisection in the CI trim
+       search, at most 30 registers in sar_ctrl, and a CPU budget of 8
+       minutes per whole-converter run.
+     - CPU time of every whole-converter run and of the whole CI run,
+       recorded in the design notes.
+     - CPU_RESULT
+   * - R4
+     - A break in the Metal4 plane cannot fail crosstalk, because the
+       aggressor's field never reaches Metal4.
+     - high
+     - The layout fault leaves the shield ring of cdac_xtalk without its VSS
+       tie.
+     - The fault entry passes on the clean copy and fails crosstalk on the
+       patched one.
+     - Not yet run. The array is not drawn, so the fault waits on the
+       pending list. The schematic estimate already carries the ring's tie
+       as the port RING of cdac_xtalk.
+   * - R5
+     - A bit group one unit short is trimmed back, so dnl_trimmed catches it
+       in only 13 to 24 % of five-sample runs.
+     - medium
+     - The model fault wires trim_reset to TRACK instead of TRACK_B.
+     - The fault fails dnl_trimmed in every sample.
+     - Not yet run. It needs the model, and waits on the pending list.
+   * - R6
+     - At ss_cold both devices of the sampling gate are near threshold at
+       0.45 V to 0.55 V, and a gate sized at tt leaves 1.5 LSB of a 0.3 V
+       step after one period.
+     - medium
+     - The switch is sized at ss_cold (NMOS 2 um and PMOS 3 um in two
+       fingers), and its injection is booked in the budget.
+     - sample_switch bench with a 1 kOhm source and 1.23 pF load, steps into
+       0.45, 0.50 and 0.55 V, at every corner and at ss with 1.08 V and
+       85 C.
+     - Settling error after one period at most 0.05 LSB (ss_cold); see the
+       table in the design notes.
+   * - R7
+     - The trim_reset PMOS had its source on VREF and its n-well on VDD, so
+       VREF up before VDD forward-biases the junction.
+     - medium
+     - Every PMOS whose source is VREF has its n-well at VREF. Inputs must
+       not be driven before VDD is up.
+     - power_up bench, outside CI: VREF first, VDD ramped after, both supply
+       currents and the first conversion after RST_N.
+     - POWER_UP_RESULT
+   * - R8
+     - Half an LSB at the input is 0.98 mV, but the comparator sees about
+       0.88 mV after top-plate attenuation, so a bench at 0.98 mV is too
+       easy.
+     - medium
+     - The compare bench uses 0.85 mV.
+     - decision at every corner and both common modes.
+     - DECISION_RESULT
+   * - S1
+     - Only array_gain and array_xtalk use the extracted array, and
+       array_gain steps every plate together. A TopMetal1 strap that adds
+       11 fF to C8's bottom plate makes C8 weigh 261 units. The step at code
+       512 becomes 6 LSB, beyond the 2.9 LSB that trim can correct, and no
+       row sees it.
+     - high
+     - Once cdac_half is drawn, the front-end bench runs on the extracted
+       array, stepping each bit and each trim group alone, and the model
+       behind dnl_trimmed takes those weights with unit mismatch added.
+     - Front-end bench on the extracted cdac_half, feeding dnl_trimmed.
+     - Not yet run. The array is not drawn and the model is not built. The
+       rule stands in the description of the model in the design notes, and
+       the case is on the pending list.

@@ -1,0 +1,1 @@
+"""comet_sar measurement and test-floor code."""

@@ -1,0 +1,25 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -20 -20 -20 20 {}
+L 4 -20 -20 0 -20 {}
+L 4 -20 20 0 20 {}
+A 4 0 0 20 270 180 {}
+L 4 -40 -10 -20 -10 {}
+L 4 -40 10 -20 10 {}
+L 4 25 0 40 0 {}
+L 4 0 -40 0 -20 {}
+L 4 0 20 0 40 {}
+B 5 -42.5 -12.5 -37.5 -7.5 {name=A dir=in}
+B 5 -42.5 7.5 -37.5 12.5 {name=B dir=in}
+B 5 37.5 -2.5 42.5 2.5 {name=OUT dir=inout}
+B 5 -2.5 -42.5 2.5 -37.5 {name=VREF dir=inout}
+B 5 -2.5 37.5 2.5 42.5 {name=VSS dir=inout}
+T {@name} -20 -55 0 0 0.2 0.2 {}
+T {@symname} -20 42 0 0 0.2 0.2 {}

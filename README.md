@@ -1,0 +1,61 @@
+# comet_sar
+
+comet_sar is a 10-bit, 200 kS/s differential SAR ADC hard macro on IHP SG13G2
+(sg13_lv devices) for the signal-strength and baseband channel of a low-power
+radio. It runs from 1.08 V to 1.32 V with a 1.0 V reference and a 2.4 MHz
+clock, and converts once every 12 clock periods. The input is sampled on the
+top plates of two arrays of 516 MIM units of 1.15 um, which a grounded shield
+encloses, and the four largest capacitors of each half carry a 4-bit trim that
+a tester sets once per die.
+
+```
+ VINP ─[sample_switch]─┬─ TOP_P ──────────────┐
+                       │   cdac_half (P)      ├─[comparator]── CMP_P, CMP_N ─┐
+ VINN ─[sample_switch]─┼─ TOP_N ──────────────┘        ▲                     │
+                       │   cdac_half (N)               │ CMP_CLK             ▼
+        bottom plates ─┴─ plate_driver x9, trim_driver x16, trim_reset x4 ◄── sar_ctrl ◄── CLK, RST_N
+                          (per half, supplied from VREF)      SWP/SWN[8:0]    │
+ TRIM_P[15:0], TRIM_N[15:0] ──► trim_driver                                   └──► DOUT[9:0], VALID
+```
+
+## Results
+
+RESULTS_TABLE
+
+Every figure is on the schematic: the leaf cells netlisted by xschem, the
+array as hand-written SPICE with estimated wire loads, and sar_ctrl as the
+sg13g2_stdcell netlist that Yosys synthesizes. Nothing is extracted yet,
+because the array is not drawn, and the real-number model does not exist yet.
+The rows that are not met or not built stand in `signoff/pending`, which CI
+prints.
+
+## Set-up
+
+The project needs `signoff`, the sign-off command of this team, together with
+ngspice 45, xschem, Yosys with read_slang, Python 3 with pytest, and the IHP
+SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`). Only a run whose last line
+is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that
+failed is on the pending list.
+
+Run the whole converter at tt and print its eight codes and its power:
+
+    make convert-tt
+
+Build everything from source, run `signoff run` on every configuration in
+`signoff/` and run the project's tests (this is what CI runs):
+
+    make test
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| xschem | Leaf cells with their symbols |
+| spice | comet_sar, cdac_half, cdac_xtalk and the wire-load estimates |
+| rtl | sar_ctrl |
+| synth | Yosys script and the converter from its netlist to SPICE |
+| benches | ngspice decks and the convert post script |
+| python | Fit of the DC conversions |
+| signoff | Configuration, the copy of the locked limits, the pending list |
+| tests | pytest, with cases/ and faults/ |
+| doc | Design review, design notes and plots |
