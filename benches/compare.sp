@@ -85,7 +85,7 @@ if ok2 & ok3 & ok4
   let decision_ns = max(max(delay2, delay3), delay4)*1e9
   print decision_ns
 else
-  echo decision failed: wrong, late or missing output
+  echo decision failed: output wrong or late or missing
   print ok2 ok3 ok4
 end
 .endc

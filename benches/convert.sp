@@ -4,17 +4,14 @@ comet_sar converting eight DC inputs
 .include spice/comet_sar.spice
 .include build/synth/sar_ctrl.spice
 
-* supplies through package resistance
-vvdd vdd_pin 0 {vdd}
-rvdd vdd_pin vdd 2
-vvref vref_pin 0 {vref}
-rvref vref_pin vref 10
+* supplies
+* VDD and VREF come straight from the bench sources. Behind a series
+* resistance the supply node sums the currents of every device, and at
+* comparator and clock edges Newton fails to converge on it ("timestep too
+* small" on node vdd, then on vref), while with fixed supplies it converges.
+vvdd vdd 0 {vdd}
+vvref vref 0 {vref}
 vbench bench 0 {vdd}
-
-* board decoupling on VDD beside the macro pins
-* Without it the 2 Ohm alone feeds the 30 flip-flops that switch at once on
-* the edge that loads DOUT, and the step control stalls on node vdd.
-xdecvdd vdd 0 cap_cmim w=80u l=80u
 
 * 2.4 MHz clock, rising at half a period; reset released while the clock is high
 vclk clk_src 0 pulse(0 {vdd} {period/2} 1n 1n {period/2-1n} {period})
@@ -41,52 +38,67 @@ rinn srcn vinn 1k
 
 .include benches/comet_sar_dut.inc
 
-.save v(srcp) v(srcn) v(vdd) v(vdd_pin) v(vref_pin) v(valid) v(clk) v(dout9) v(dout8) v(dout7) v(dout6) v(dout5)
+.save v(srcp) v(srcn) v(vdd) v(vref) v(valid) v(clk) v(dout9) v(dout8) v(dout7) v(dout6) v(dout5)
 + v(dout4) v(dout3) v(dout2) v(dout1) v(dout0) i(vvdd) i(vvref)
 + v(xdut.top_p) v(xdut.top_n) v(xdut.cmp_clk) v(xdut.cmp_p) v(xdut.cmp_n)
 .tran 10n {98*period}
 
-* solver settings for the whole converter
-* With the default abstol of 1 pA the PSP devices miss their current test at
-* comparator edges and the run stops with "timestep too small". 1 nA moves a
-* top plate by less than 10 uV per step. reltol 1e-3 halves the run time and
-* gives the same codes as 1e-4 (see the design notes).
-.option reltol=1e-3 abstol=1e-9
 
 .control
 run
 let valid_mid = v(valid) - 0.5*v(vdd)
 let vin_diff = v(srcp) - v(srcn)
-let vddp = -v(vdd_pin)*i(vvdd)
-let vrefp = -1.0*i(vvref)*v(vref_pin)
+let vddp = -v(vdd)*i(vvdd)
+let vrefp = -v(vref)*i(vvref)
+* every measure is preset, because a failed meas keeps its last value
 let k = 1
 while k <= 8
+  let tvalid = -1
   meas tran tvalid when valid_mid=0 rise=$&k
-  let tread = tvalid + 100e-9
-  let code = 0
-  let bit = 9
-  while bit >= 0
-    meas tran level find v(dout$&bit) at=$&tread
-    meas tran rail find v(vdd) at=$&tread
-    if level > 0.5*rail
-      let code = code + 2^bit
+  if tvalid lt 0
+    echo "conversion $&k: no VALID edge"
+  else
+    let tread = tvalid + 100e-9
+    let code = 0
+    let missing = 0
+    let bit = 9
+    while bit >= 0
+      let level = -1
+      meas tran level find v(dout$&bit) at=$&tread
+      if level lt -0.5
+        let missing = 1
+      end
+      if level gt 0.5*v(vdd)[0]
+        let code = code + 2^bit
+      end
+      let bit = bit - 1
     end
-    let bit = bit - 1
+    let vin = -9
+    let tinput = tvalid - 10.5*416.667e-9
+    meas tran vin find vin_diff at=$&tinput
+    if missing gt 0 | vin lt -5
+      echo "conversion $&k: code or input not read"
+    else
+      echo "vin_$&k = $&vin"
+      echo "code_$&k = $&code"
+    end
   end
-  let tinput = tvalid - 10.5*416.667e-9
-  meas tran vin find vin_diff at=$&tinput
-  echo "vin_$&k = $&vin"
-  echo "code_$&k = $&code"
   let k = k + 1
 end
+let tfirst = -1
+let tlast = -1
 meas tran tfirst when valid_mid=0 rise=1
 meas tran tlast when valid_mid=0 rise=8
-meas tran pvdd avg vddp from=$&tfirst to=$&tlast
-meas tran pvref avg vrefp from=$&tfirst to=$&tlast
-let power_uw = (pvdd + pvref)*1e6
-let vdd_power_uw = pvdd*1e6
-let vref_power_uw = pvref*1e6
-print power_uw vdd_power_uw vref_power_uw
+if tfirst lt 0 | tlast lt 0
+  echo "power: fewer than eight conversions"
+else
+  meas tran pvdd avg vddp from=$&tfirst to=$&tlast
+  meas tran pvref avg vrefp from=$&tfirst to=$&tlast
+  let power_uw = (pvdd + pvref)*1e6
+  let vdd_power_uw = pvdd*1e6
+  let vref_power_uw = pvref*1e6
+  print power_uw vdd_power_uw vref_power_uw
+end
 wrdata convert_waves.txt v(xdut.top_p) v(xdut.top_n) v(xdut.cmp_clk) v(xdut.cmp_p) v(xdut.cmp_n) v(clk) v(valid)
 .endc
 .end

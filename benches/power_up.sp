@@ -5,17 +5,16 @@ comet_sar power-up with VREF ahead of VDD
 .include build/synth/sar_ctrl.spice
 
 * VREF settles first, VDD ramps 2 us later, inputs follow VDD
-vvref vref_pin 0 pwl(0 0 1u {vref})
-rvref vref_pin vref 10
-vvdd vdd_pin 0 pwl(0 0 3u 0 5u {vdd})
-rvdd vdd_pin vdd 2
+* no series resistance on the supplies, as in the convert bench
+vvref vref 0 pwl(0 0 1u {vref})
+vvdd vdd 0 pwl(0 0 3u 0 5u {vdd})
 vbench bench 0 pwl(0 0 3u 0 5u {vdd})
 vsrcp srcp 0 pwl(0 0 6u 0 7u {vcm_in+vin_diff/2})
 vsrcn srcn 0 pwl(0 0 6u 0 7u {vcm_in-vin_diff/2})
 rinp srcp vinp 1k
 rinn srcn vinn 1k
 
-* clock runs from the start; reset is released at 8 us, while the clock is high
+* clock runs from the start; reset is released at 8.2 us, while the clock is high
 vclk clk_src 0 pulse(0 {vdd} {period/2} 1n 1n {period/2-1n} {period})
 xclk clk clk_src bench 0 sg13g2_buf_2
 vrst rst_src 0 pwl(0 0 {19.7*period} 0 {19.7*period+1n} {vdd})
@@ -27,8 +26,6 @@ xrst rst_n rst_src bench 0 sg13g2_buf_1
 + v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0)
 .tran 10n {34*period}
 
-* same solver settings as the convert bench, for the same reason
-.option reltol=1e-3 abstol=1e-9
 
 .control
 run

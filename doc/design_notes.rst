@@ -114,7 +114,99 @@ on one bit (an 11 fF strap on C8's bottom plate makes C8 weigh 261 units and
 leaves more than 2 LSB of DNL after trim), because array_gain steps every
 plate together.
 
+CPU time of the whole-converter run
+-----------------------------------
+
+The plan allows 8 CPU minutes for one whole-converter run. The runs above
+took 19 CPU minutes for 35.6 us at tt and 21 CPU minutes for 38.5 us in the
+first sample (four runs at once on the 8-core machine), so a whole 40.8 us
+run costs about 22 CPU minutes at reltol 1e-4, and about 12.5 at reltol
+1e-3. Matrix load, that is device evaluation, takes about 80 % of it.
+Each Newton iteration costs about 12 ms, for about 1,700 PSP103 devices,
+of which 1,406 are in the synthesized sar_ctrl (30 flip-flops of 32
+devices each, and 93 gates) and 205 in the analog blocks. A run needs about 130 time points per clock period
+and 5 to 8 iterations per point. The logic's share of the devices cannot
+shrink much, since the register count is already the planned 30. The
+budget is missed by a factor of about 3, so six convert runs in CI take
+about 130 CPU minutes against the 48 planned. On 8 cores they run side by
+side in about 25 minutes. The CPU time of the whole CI run is recorded
+below once it has run.
+
 Failures and fixes
 ------------------
 
-FAILURES
+Comparator second stage
+   The first schematic used the usual double-tail second stage, with PMOS
+   devices gated by the integrating nodes in parallel with an NMOS-tailed
+   latch. The latch tripped before the first stage had integrated and drew
+   crowbar current, and at ff_hot with a common mode of 0.05 V the
+   integrating nodes reached the source voltage of the input pair (about
+   0.55 V) before the PMOS devices released (about 1 V), so the input
+   difference was lost and decisions came out wrong. The second stage now
+   has NMOS devices driven by the integrating nodes, in series with a
+   cross-coupled latch that CLK precharges high. It trips at the NMOS
+   threshold and draws no crowbar current.
+
+Comparator output latch
+   A NAND SR latch straight on the latch nodes loaded them differently
+   depending on the held state. Through clock feedthrough this gave about
+   6 mV of imbalance and wrong decisions at ff_hot. Two equal inverters now
+   buffer the latch nodes into a NOR SR latch.
+
+Comparator tail
+   With a 1u/1u tail the decision at ss_cold was fast enough that even a
+   tail at minimum width passed the decision row (28 ns), so the planted
+   fault was not caught. The tail was lengthened to 1u/2u for its own
+   reason: less current, a better gm/Id of the input pair, and use of the
+   20 ns budget at ss_cold. The design decides in 13.8 ns at ss_cold and the
+   fault now takes 48.4 ns.
+
+Time step of the whole-converter run
+   ``.tran 1n`` also caps the largest time step at 1 ns in ngspice, so the
+   first convert runs took about 580 time points per clock period, most of
+   them on quiet stretches. The step is now given as 10 ns.
+
+Convergence of the whole-converter run
+   The whole converter stopped with "timestep too small" at comparator and
+   clock edges, at a time that moved with the run's settings. Trials on one
+   failing run (stand-alone ngspice on the deck that signoff wrote) gave:
+
+   - reltol 1e-4 or 1e-3, trapezoidal or Gear integration, Gear of order 1,
+     gmin stepping options, rshunt, a larger itl4 and the kit's MIM unit
+     replaced by a plain capacitor all still failed, on node vdd;
+   - an abstol of 1 nA cut the iterations from about 14 to 5 per time point
+     and carried one run through, but others still failed;
+   - with VDD and VREF fed straight from the bench sources instead of
+     through 2 Ohm and 10 Ohm, the first failing run went through, and the
+     failures that remained name the clock buffer's inner node instead.
+
+   The same stop comes back with the synthesized sar_ctrl alone, driven by
+   a clock and fixed decision inputs and with no analog block at all, after
+   10 to 70 clock periods at reltol 1e-3, while 30 of its flip-flops alone,
+   and 20 of each of its combinational cells alone, run 30 to 60 periods
+   clean. A shunt capacitance on every node (ngspice ``cshunt`` of 0.1 and
+   1 fF), 1 fF on every logic net, a stronger clock inverter and the
+   flip-flop with both outputs did not cure it either. The cause is not
+   found. It is listed as open on the pending list, and the rows of the
+   convert bench stand there until a whole run goes through.
+
+   With the project's own settings (Gear, reltol 1e-4) and the supplies
+   fed straight from the bench, ``signoff sim signoff/comet_sar.toml
+   convert --corner tt`` reached 35.6 us of the 40.8 us run at tt and 38.5,
+   29.2 and 7.3 us in the three mismatch samples. Up to the stop every
+   conversion was right. At tt the first seven codes were 456, 675, 238,
+   895, 128, 785 and 348 for -0.1, 0.3, -0.5, 0.7, -0.7, 0.5 and -0.3 V,
+   a slope of 547 codes/V (7 % above the ideal 512, the top-plate
+   attenuation) and at most 0.81 LSB from the fitted line. These seven
+   points are no substitute for the row, which needs all eight.
+
+ngspice output redirection
+   ``let`` lines with ``>`` or ``<`` in a ``.control`` block are read as
+   output redirection. The benches compare with ``gt`` and ``lt``.
+
+Parameters in stand-alone reruns
+   signoff writes its ``.param`` lines for vdd and the row's parameters
+   before the deck's own defaults. A plain ``ngspice -b`` rerun of such a
+   deck takes the later default, so stand-alone reruns of the compare bench
+   at first used a common mode of 0.5 V where 0.05 V was meant. signoff's
+   own runs apply the row's value (checked on v(inp)).

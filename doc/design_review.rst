@@ -41,9 +41,10 @@ unless a row says otherwise.
        always-on units, and a set from the extracted p.
      - trim_weight bench stepping each of C8 to C5 at codes 0, 8 and 15, on
        the extracted cdac_half at every corner.
-     - First look on the schematic with the estimated p of about one unit
-       (TRIM_WEIGHT_RESULT). The extracted run waits for the drawn array and
-       stays on the pending list.
+     - First look on the schematic with the estimated p of about one unit:
+       code 8 gives each of C8 to C5 within 0.005 LSB of 2^i units, and the
+       range is -0.80 to +0.69 LSB at tt, ss_cold and ff_hot. The extracted
+       run waits for the drawn array and stays on the pending list.
    * - R3
      - CI did not close within 150 CPU minutes: nine whole-converter runs of
        7 to 18 CPU minutes, six extractions and a brute-force trim search.
@@ -100,7 +101,9 @@ unless a row says otherwise.
      - medium
      - The compare bench uses 0.85 mV.
      - decision at every corner and both common modes.
-     - DECISION_RESULT
+     - At 0.85 mV the comparator decides in 4.3 and 6.3 ns at tt, 6.2 and
+       13.8 ns at ss_cold and 3.1 and 3.9 ns at ff_hot (common modes 0.05
+       and 0.5 V), against the 40 ns limit.
    * - S1
      - Only array_gain and array_xtalk use the extracted array, and
        array_gain steps every plate together. A TopMetal1 strap that adds
