@@ -4,11 +4,7 @@ comet_sar converting eight DC inputs
 .include spice/comet_sar.spice
 .include build/synth/sar_ctrl.spice
 
-* supplies
-* VDD and VREF come straight from the bench sources. Behind a series
-* resistance the supply node sums the currents of every device, and at
-* comparator and clock edges Newton fails to converge on it ("timestep too
-* small" on node vdd, then on vref), while with fixed supplies it converges.
+* supplies; power is read from the currents of these sources
 vvdd vdd 0 {vdd}
 vvref vref 0 {vref}
 vbench bench 0 {vdd}

@@ -36,7 +36,9 @@ meas tran vref_peak_ua max ivref_ua from=1.5u to=8u
 meas tran vref_min_ua min ivref_ua from=1.5u to=8u
 meas tran vdd_peak_ua max ivdd_ua from=3u to=8u
 let valid_mid = v(valid) - 0.5*v(vdd)
-meas tran tvalid when valid_mid=0 rise=1
+let trelease = 19.7*416.667e-9
+let tvalid = -1
+meas tran tvalid when valid_mid=0 rise=1 td=$&trelease
 let tread = tvalid + 100e-9
 let code = 0
 let bit = 9
@@ -48,9 +50,14 @@ while bit >= 0
   end
   let bit = bit - 1
 end
-let first_code = code
-let first_valid_us = tvalid*1e6
-print vref_before_vdd_ua vref_peak_ua vref_min_ua vdd_peak_ua first_valid_us first_code
+print vref_before_vdd_ua vref_peak_ua vref_min_ua vdd_peak_ua
+if tvalid gt 0
+  let first_code = code
+  let first_valid_us = tvalid*1e6
+  print first_valid_us first_code
+else
+  echo "no conversion after RST_N"
+end
 wrdata power_up_waves.txt ivref_ua ivdd_ua v(vdd) v(vref) v(valid)
 .endc
 .end

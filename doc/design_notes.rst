@@ -167,38 +167,41 @@ Time step of the whole-converter run
    them on quiet stretches. The step is now given as 10 ns.
 
 Convergence of the whole-converter run
-   The whole converter stopped with "timestep too small" at comparator and
-   clock edges, at a time that moved with the run's settings. Trials on one
-   failing run (stand-alone ngspice on the deck that signoff wrote) gave:
+   The whole converter stops with "timestep too small" at a clock or
+   comparator edge, at a time that moves with every change of settings
+   (after 1 to 38 us of the 40.8 us run). The node that ngspice names is
+   only the first node of the netlist. The same stop comes with the
+   synthesized sar_ctrl alone, driven by a clock and fixed decision inputs,
+   so no analog block is needed for it.
 
-   - reltol 1e-4 or 1e-3, trapezoidal or Gear integration, Gear of order 1,
-     gmin stepping options, rshunt, a larger itl4 and the kit's MIM unit
-     replaced by a plain capacitor all still failed, on node vdd;
-   - an abstol of 1 nA cut the iterations from about 14 to 5 per time point
-     and carried one run through, but others still failed;
-   - with VDD and VREF fed straight from the bench sources instead of
-     through 2 Ohm and 10 Ohm, the first failing run went through, and the
-     failures that remained name the clock buffer's inner node instead.
+   With ``set ngdebug`` ngspice reports a NaN node voltage, and after the
+   stop every PSP103 instance shows NaN currents. The kit's PSP103 cards,
+   compiled through OSDI, produce the NaN at some Newton iterate, and since
+   each retry at a shorter step starts from that iterate the run cannot
+   recover. The NaN needs the gate-to-channel current branch of the model:
+   with ``swigate=0`` (or ``iginvlw=0``) in a private copy of the cards, the
+   logic alone ran its 61 clock periods in 8 runs out of 8 at tt, ss and ff,
+   while every run with the kit's cards stopped between 0.67 and 17.7 us.
+   Tolerances (reltol 1e-3 and 1e-4, abstol up to 1e-7, vntol, gmin,
+   rshunt, cshunt), integration method and order, a smaller largest step,
+   KLU, pivoting, and 1 fF on every logic net only moved the stop. So did
+   the supplies fed without series resistance, which is why the bench now
+   feeds them straight from its sources.
 
-   The same stop comes back with the synthesized sar_ctrl alone, driven by
-   a clock and fixed decision inputs and with no analog block at all, after
-   10 to 70 clock periods at reltol 1e-3, while 30 of its flip-flops alone,
-   and 20 of each of its combinational cells alone, run 30 to 60 periods
-   clean. A shunt capacitance on every node (ngspice ``cshunt`` of 0.1 and
-   1 fF), 1 fF on every logic net, a stronger clock inverter and the
-   flip-flop with both outputs did not cure it either. The cause is not
-   found. It is listed as open on the pending list, and the rows of the
-   convert bench stand there until a whole run goes through.
+   The kit's cards are what signoff simulates, so the rows of the convert
+   bench stand on the pending list as a tool item. As the smallest check of
+   its own, ``make convert-nogate`` runs the same deck on the kit's cards
+   with only ``swigate`` set to 0, in a copy made outside the repository.
+   This drops the gate tunnelling current, which adds to the leakage of the
+   floating top plates. Its effect on the codes has not been measured, so
+   these figures describe the converter but sign nothing off.
 
-   With the project's own settings (Gear, reltol 1e-4) and the supplies
-   fed straight from the bench, ``signoff sim signoff/comet_sar.toml
-   convert --corner tt`` reached 35.6 us of the 40.8 us run at tt and 38.5,
-   29.2 and 7.3 us in the three mismatch samples. Up to the stop every
-   conversion was right. At tt the first seven codes were 456, 675, 238,
-   895, 128, 785 and 348 for -0.1, 0.3, -0.5, 0.7, -0.7, 0.5 and -0.3 V,
-   a slope of 547 codes/V (7 % above the ideal 512, the top-plate
-   attenuation) and at most 0.81 LSB from the fitted line. These seven
-   points are no substitute for the row, which needs all eight.
+   Before the cause was found, ``signoff sim signoff/comet_sar.toml convert
+   --corner tt`` with the kit's cards reached 35.6 us at tt, and the first
+   seven codes were 456, 675, 238, 895, 128, 785 and 348 for -0.1, 0.3,
+   -0.5, 0.7, -0.7, 0.5 and -0.3 V, a slope of 547 codes/V (7 % above the
+   ideal 512, the top-plate attenuation) and at most 0.81 LSB from their
+   line.
 
 ngspice output redirection
    ``let`` lines with ``>`` or ``<`` in a ``.control`` block are read as

@@ -54,7 +54,12 @@ unless a row says otherwise.
        minutes per whole-converter run.
      - CPU time of every whole-converter run and of the whole CI run,
        recorded in the design notes.
-     - CPU_RESULT
+     - Budget missed. A whole-converter run costs about 22 CPU minutes at
+       reltol 1e-4 (projected from runs that stopped at 35.6 and 38.5 us
+       of 40.8 us), most of it in the 1,406 devices of the synthesized
+       logic. No run has completed, because of the convergence stop in the
+       design notes, and the CPU time of the whole CI run is in the design
+       notes.
    * - R4
      - A break in the Metal4 plane cannot fail crosstalk, because the
        aggressor's field never reaches Metal4.
@@ -93,7 +98,13 @@ unless a row says otherwise.
        not be driven before VDD is up.
      - power_up bench, outside CI: VREF first, VDD ramped after, both supply
        currents and the first conversion after RST_N.
-     - POWER_UP_RESULT
+     - Run at tt, outside CI (``signoff sim signoff/comet_sar.toml power_up
+       --corner tt``). With VREF at 1.0 V and VDD still at 0 V the VREF
+       current averages 0.13 uA (1.5 to 3 us), so no junction is forward
+       biased. While VDD ramps VREF peaks at 5.9 uA and VDD at 2.2 mA. The
+       run then stops with "timestep too small" at 10.6 us, before the first
+       conversion after RST_N ends (the convergence stop of the design
+       notes), so that part is still open.
    * - R8
      - Half an LSB at the input is 0.98 mV, but the comparator sees about
        0.88 mV after top-plate attenuation, so a bench at 0.98 mV is too

@@ -22,14 +22,27 @@ a tester sets once per die.
 
 | Row | Limit | Result | Run | View |
 |---|---|---|---|---|
-| power at tt | at most 20 uW | CONVERT_POWER | `signoff sim signoff/comet_sar.toml convert --corner tt` | schematic |
-| eight DC inputs at tt, 3 mismatch samples | within 2 LSB | CONVERT_FIT_TT | same | schematic |
-| eight DC inputs at every corner | within 3 LSB | CONVERT_FIT_CORNERS | `... convert --corner ss_cold`, `--corner ff_hot` | schematic |
+| power at tt | at most 20 uW | not measured: the run stops before the eighth conversion (see below) | `signoff sim signoff/comet_sar.toml convert --corner tt` | schematic |
+| eight DC inputs at tt, 3 mismatch samples | within 2 LSB | not measured, as above; the first seven codes at tt lie within 0.81 LSB of their line | same | schematic |
+| eight DC inputs at every corner | within 3 LSB | not measured, as above | `... convert --corner ss_cold`, `--corner ff_hot` | schematic |
 | comparator decision at 0.85 mV | within 40 ns | 6.3 ns at tt, 13.8 ns at ss_cold, 3.9 ns at ff_hot (worst of 0.05 V and 0.5 V common mode) | `... compare --corner CORNER` | schematic |
 | top-plate parasitic gain error | at most 10 % | 4.86 % at tt, 4.90 % at ss_cold, 4.82 % at ff_hot | `... array_gain --corner CORNER` | schematic with estimated wire loads |
 | top plate moved by a minimum-spaced line | at most 0.2 mV | 0.094 mV at tt, 0.090 mV at ss_cold, 0.095 mV at ff_hot | `... array_xtalk --corner CORNER` | schematic with estimated couplings |
 | DNL after trim, ENOB, model agreement | | not built yet | | model |
 | logic bench, route and slack of sar_ctrl | | not built yet | | |
+
+The whole-converter transient stops with "timestep too small" in the
+synthesized logic after 7 to 38 us of its 40.8 us, so the rows of the convert
+bench have no figure yet. Up to the stop every conversion was right. The
+cause is open and is described in the design notes.
+
+![one conversion at tt](doc/plots/conversion_tt.png)
+
+The plot shows both top plates, the comparator clock and its decisions
+during conversion 4 (0.7 V differential) of `signoff sim
+signoff/comet_sar.toml convert --corner tt`, in the run that stopped at
+35.6 us. `doc/plots/plot_conversion.py` makes it from that run's waveform
+file.
 
 Every figure is on the schematic: the leaf cells netlisted by xschem, the
 array as hand-written SPICE with estimated wire loads, and sar_ctrl as the
