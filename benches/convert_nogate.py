@@ -64,9 +64,25 @@ def nogate_copy(models, folder):
     return count
 
 
-def corner_settings(name):
+def read_limits():
     with open(os.path.join(ROOT, "signoff", "comet_sar.limits.toml"), "rb") as handle:
-        limits = tomllib.load(handle)
+        return tomllib.load(handle)
+
+
+def binding_rows(limits, corner):
+    """Binding rows on the convert bench's own figures at this corner."""
+    rows = []
+    for row in limits.get("spec", []):
+        bench, _, figure = row["figure"].partition(".")
+        if bench != "convert" or row.get("stretch") or "max" not in row:
+            continue
+        if corner in row.get("corners", [corner]) and figure in ("fit_error_lsb", "power_uw"):
+            rows.append((row["name"], figure, row["max"]))
+    return rows
+
+
+def corner_settings(name):
+    limits = read_limits()
     with open(os.path.join(ROOT, "signoff", "comet_sar.toml"), "rb") as handle:
         options = tomllib.load(handle).get("spice", {}).get("options", "")
     for corner in limits["corner"]:
@@ -129,28 +145,36 @@ def main(argv):
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--folder", help="run folder (default build/nogate/CORNER)")
+    parser.add_argument("--reuse", action="store_true", help="judge the folder's last run.log again")
     args = parser.parse_args(argv)
 
     corner, options = corner_settings(args.corner)
     folder = os.path.abspath(args.folder or os.path.join(ROOT, "build", "nogate", args.corner))
     os.makedirs(folder, exist_ok=True)
-    models = kit_models()
-    copies = tempfile.mkdtemp(prefix="comet_sar_nogate_")
-    try:
-        count = nogate_copy(models, copies)
-        write_deck(folder, copies, models, corner, options)
-        with open(os.path.join(folder, "run.log"), "w") as log:
-            result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
-                                    stderr=subprocess.STDOUT, env=dict(os.environ, SPICE_USERINIT_DIR=folder))
-    finally:
-        shutil.rmtree(copies, ignore_errors=True)
+    if args.reuse:
+        if not os.path.exists(os.path.join(folder, "run.log")):
+            sys.exit(f"convert_nogate: no run.log in {folder} to judge again")
+        returncode = 0
+        print(f"corner {args.corner}: judging the earlier run in {folder} again")
+    else:
+        models = kit_models()
+        copies = tempfile.mkdtemp(prefix="comet_sar_nogate_")
+        try:
+            count = nogate_copy(models, copies)
+            write_deck(folder, copies, models, corner, options)
+            with open(os.path.join(folder, "run.log"), "w") as log:
+                returncode = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
+                                            stderr=subprocess.STDOUT,
+                                            env=dict(os.environ, SPICE_USERINIT_DIR=folder)).returncode
+        finally:
+            shutil.rmtree(copies, ignore_errors=True)
+        print(f"corner {args.corner}: swigate set to 0 in {count} model cards; run in {folder}")
 
     with open(os.path.join(folder, "run.log"), errors="replace") as handle:
         log = handle.read()
-    print(f"corner {args.corner}: swigate set to 0 in {count} model cards; run in {folder}")
     failure = FAILED.search(log)
-    if result.returncode != 0 or failure:
-        reason = failure.group(0).strip() if failure else f"ngspice exit {result.returncode}"
+    if returncode != 0 or failure:
+        reason = failure.group(0).strip() if failure else f"ngspice exit {returncode}"
         print(f"convert_nogate: the simulation failed: {reason}")
         return 1
     try:
@@ -168,7 +192,15 @@ def main(argv):
             return 1
         print(f"{name} = {figures[name]:.4f}")
     print(f"fit_error_lsb = {error:.4f}")
-    return 0
+
+    # one nominal run; rows with mismatch samples are held to it only as a stand-in
+    figures["fit_error_lsb"] = error
+    missed = 0
+    for name, figure, limit in binding_rows(read_limits(), args.corner):
+        verdict = "met" if figures[figure] <= limit else "missed"
+        missed += verdict == "missed"
+        print(f"stand-in for row {name}: {figure} {figures[figure]:.4f} against at most {limit}, {verdict}")
+    return 1 if missed else 0
 
 
 if __name__ == "__main__":

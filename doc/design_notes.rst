@@ -114,14 +114,80 @@ on one bit (an 11 fF strap on C8's bottom plate makes C8 weigh 261 units and
 leaves more than 2 LSB of DNL after trim), because array_gain steps every
 plate together.
 
+Whole converter on the stand-in cards
+-------------------------------------
+
+``make convert-nogate CORNER=...`` runs the convert deck on the kit's MOS
+cards with only their gate-to-channel current switched off (see the failure
+notes below for why). Each run converts the eight DC inputs in one transient
+on the schematic with the synthesized logic, nominal devices, no mismatch.
+
+.. list-table:: ``python3 benches/convert_nogate.py --corner CORNER``
+   :header-rows: 1
+
+   * - Input (V)
+     - tt
+     - ss_cold
+     - ff_hot
+   * - -0.7
+     - 128
+     - 130
+     - 127
+   * - -0.5
+     - 238
+     - 238
+     - 236
+   * - -0.3
+     - 348
+     - 348
+     - 349
+   * - -0.1
+     - 456
+     - 457
+     - 455
+   * - +0.1
+     - 567
+     - 566
+     - 568
+   * - +0.3
+     - 675
+     - 675
+     - 675
+   * - +0.5
+     - 785
+     - 784
+     - 786
+   * - +0.7
+     - 894
+     - 893
+     - 897
+   * - fit_error_lsb
+     - 0.93
+     - 0.73
+     - 2.21
+   * - power_uw (VDD, VREF)
+     - 3.11 (2.89, 0.23)
+     - 2.30 (2.05, 0.25)
+     - 6.27 (6.06, 0.22)
+
+The slope is about 547 codes/V, 7 % above the ideal 512 codes/V, which is the
+top-plate attenuation by the array parasitic, the comparator input and the
+switch junctions. At ff_hot the fit error of 2.2 LSB is above the 1.6 LSB of
+the planned error budget, with a margin of 0.8 LSB to the 3 LSB row. Its
+residuals alternate in sign between neighbouring inputs in the middle of the
+range (+2.2 LSB at -0.3 V, -1.7 LSB at -0.1 V, +1.4 LSB at +0.1 V), while
+at tt and ss_cold none exceeds 0.93 LSB. The cause has not been found yet. Power at tt is 3.1 uW against the 5.0 uW budget and the 8 uW stretch
+row, and at ff_hot the leakage of the logic doubles it.
+
 CPU time of the whole-converter run
 -----------------------------------
 
-The plan allows 8 CPU minutes for one whole-converter run. The runs above
-took 19 CPU minutes for 35.6 us at tt and 21 CPU minutes for 38.5 us in the
-first sample (four runs at once on the 8-core machine), so a whole 40.8 us
-run costs about 22 CPU minutes at reltol 1e-4, and about 12.5 at reltol
-1e-3. Matrix load, that is device evaluation, takes about 80 % of it.
+The plan allows 8 CPU minutes for one whole-converter run. On the kit's
+cards the convert runs took 19 CPU minutes for 35.6 us at tt and 21 CPU
+minutes for 38.5 us in the first sample (four runs at once on the 8-core
+machine), and the stand-in runs above took 22 to 24 minutes each for the
+whole 40.8 us (three at once), so a whole run costs about 22 CPU minutes at
+reltol 1e-4. A trial at reltol 1e-3 came to about 12.5. Matrix load, that is device evaluation, takes about 80 % of it.
 Each Newton iteration costs about 12 ms, for about 1,700 PSP103 devices,
 of which 1,406 are in the synthesized sar_ctrl (30 flip-flops of 32
 devices each, and 93 gates) and 205 in the analog blocks. A run needs about 130 time points per clock period

@@ -101,6 +101,19 @@ def test_missing_code_fails():
         read_conversions(read_figures(lines))
 
 
+def test_repeated_scratch_values_are_ignored():
+    lines = log_lines(INPUTS, IDEAL) + ["level               =  4.827924e-08",
+                                        "level               =  1.200000e+00"]
+    inputs, codes = read_conversions(read_figures(lines))
+    assert codes == IDEAL
+
+
+def test_code_printed_twice_fails():
+    lines = log_lines(INPUTS, IDEAL) + ["code_3 = 700"]
+    with pytest.raises(FitError, match="code_3 printed twice"):
+        read_conversions(read_figures(lines))
+
+
 def test_garbled_code_fails():
     lines = [line.replace("code_2 = ", "code_2 = x") for line in log_lines(INPUTS, IDEAL)]
     with pytest.raises(FitError, match="code_2 is missing"):

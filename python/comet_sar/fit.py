@@ -62,9 +62,21 @@ def fit_error_lsb(inputs, codes):
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 
 
+class Figures(dict):
+    """Figures by name, with the names that were printed with two values."""
+
+    def __init__(self):
+        super().__init__()
+        self.conflicts = set()
+
+
 def read_figures(lines):
-    """Figures printed as 'name = value'; a name printed twice is an error."""
-    figures = {}
+    """Figures printed as 'name = value'.
+
+    ngspice's own measure lines (a loop's scratch values) repeat freely, so a
+    name printed with two values is only an error where it is asked for.
+    """
+    figures = Figures()
     for line in lines:
         match = FIGURE.match(line)
         if not match:
@@ -75,7 +87,7 @@ def read_figures(lines):
         except ValueError:
             continue
         if name in figures and figures[name] != value:
-            raise FitError(f"{name} printed twice with different values")
+            figures.conflicts.add(name)
         figures[name] = value
     return figures
 
@@ -86,6 +98,8 @@ def read_conversions(figures, count=INPUT_COUNT):
         for name in (f"vin_{index}", f"code_{index}"):
             if name not in figures:
                 raise FitError(f"{name} is missing")
+            if name in getattr(figures, "conflicts", ()):
+                raise FitError(f"{name} printed twice with different values")
         inputs.append(figures[f"vin_{index}"])
         codes.append(figures[f"code_{index}"])
     return inputs, codes

@@ -22,19 +22,23 @@ a tester sets once per die.
 
 | Row | Limit | Result | Run | View |
 |---|---|---|---|---|
-| power at tt | at most 20 uW | not measured: the run stops before the eighth conversion (see below) | `signoff sim signoff/comet_sar.toml convert --corner tt` | schematic |
-| eight DC inputs at tt, 3 mismatch samples | within 2 LSB | not measured, as above; the first seven codes at tt lie within 0.81 LSB of their line | same | schematic |
-| eight DC inputs at every corner | within 3 LSB | not measured, as above | `... convert --corner ss_cold`, `--corner ff_hot` | schematic |
-| comparator decision at 0.85 mV | within 40 ns | 6.3 ns at tt, 13.8 ns at ss_cold, 3.9 ns at ff_hot (worst of 0.05 V and 0.5 V common mode) | `... compare --corner CORNER` | schematic |
-| top-plate parasitic gain error | at most 10 % | 4.86 % at tt, 4.90 % at ss_cold, 4.82 % at ff_hot | `... array_gain --corner CORNER` | schematic with estimated wire loads |
-| top plate moved by a minimum-spaced line | at most 0.2 mV | 0.094 mV at tt, 0.090 mV at ss_cold, 0.095 mV at ff_hot | `... array_xtalk --corner CORNER` | schematic with estimated couplings |
+| power at tt | at most 20 uW | no figure on the kit's cards (see below); 3.11 uW on the stand-in | `signoff run signoff/comet_sar.toml`; stand-in `make convert-nogate` | schematic |
+| eight DC inputs at tt, 3 mismatch samples | within 2 LSB | no figure on the kit's cards; 0.93 LSB on the stand-in, nominal only | same | schematic |
+| eight DC inputs at every corner | within 3 LSB | no figure on the kit's cards; 0.93, 0.73 and 2.21 LSB at tt, ss_cold and ff_hot on the stand-in | same, `make convert-nogate CORNER=ss_cold` and `CORNER=ff_hot` | schematic |
+| comparator decision at 0.85 mV | within 40 ns | 6.3 ns at tt, 13.8 ns at ss_cold, 3.9 ns at ff_hot (worst of 0.05 V and 0.5 V common mode) | `signoff run signoff/comet_sar.toml` | schematic |
+| top-plate parasitic gain error | at most 10 % | 4.86 % at tt, 4.90 % at ss_cold, 4.82 % at ff_hot | same | schematic with estimated wire loads |
+| top plate moved by a minimum-spaced line | at most 0.2 mV | 0.094 mV at tt, 0.090 mV at ss_cold, 0.095 mV at ff_hot | same | schematic with estimated couplings |
 | DNL after trim, ENOB, model agreement | | not built yet | | model |
 | logic bench, route and slack of sar_ctrl | | not built yet | | |
 
-The whole-converter transient stops with "timestep too small" in the
-synthesized logic after 7 to 38 us of its 40.8 us, so the rows of the convert
-bench have no figure yet. Up to the stop every conversion was right. The
-cause is open and is described in the design notes.
+On the kit's MOS cards the whole-converter transient stops with "timestep
+too small" after 1 to 38 us of its 40.8 us, because the cards' gate-to-channel
+current returns NaN at some Newton iterate of the synthesized logic. The rows
+of the convert bench therefore have no figure from signoff and stand on the
+pending list as a tool item. `make convert-nogate` runs the same deck on a
+copy of the cards with only that current switched off, and there every
+conversion at every corner is right. Its figures are a stand-in, not a
+sign-off, and the design notes give the details.
 
 ![one conversion at tt](doc/plots/conversion_tt.png)
 
@@ -62,6 +66,11 @@ failed is on the pending list.
 Run the whole converter at tt and print its eight codes and its power:
 
     make convert-tt
+
+On the kit's cards this run stops before the eighth conversion (see above).
+The stand-in prints the codes, the power and the fit:
+
+    make convert-nogate
 
 Build everything from source, run `signoff run` on every configuration in
 `signoff/` and run the project's tests (this is what CI runs):
