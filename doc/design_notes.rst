@@ -195,8 +195,15 @@ and 5 to 8 iterations per point. The logic's share of the devices cannot
 shrink much, since the register count is already the planned 30. The
 budget is missed by a factor of about 3, so six convert runs in CI take
 about 130 CPU minutes against the 48 planned. On 8 cores they run side by
-side in about 25 minutes. The CPU time of the whole CI run is recorded
-below once it has run.
+side in about 25 minutes.
+
+The whole CI run (``bash .ci/run`` on a fresh clone, with an empty HOME)
+took 23.4 minutes and 97 CPU minutes on the 8-core machine. It ran signoff
+and the stand-in side by side. On the kit's cards the convert runs stop
+early, so a CI in which they ran through would cost about 130 CPU minutes
+for convert alone, over the plan's 150 CPU minutes in all once the model,
+the extraction and their faults are added. The plan's CPU table has to be
+redone before those parts land.
 
 Failures and fixes
 ------------------

@@ -57,9 +57,9 @@ unless a row says otherwise.
      - Budget missed. A whole-converter run costs about 22 CPU minutes at
        reltol 1e-4 (projected from runs that stopped at 35.6 and 38.5 us
        of 40.8 us), most of it in the 1,406 devices of the synthesized
-       logic. No run has completed, because of the convergence stop in the
-       design notes, and the CPU time of the whole CI run is in the design
-       notes.
+       logic. On the stand-in cards whole runs took 22 to 24 CPU minutes. The
+       whole CI run on a fresh clone took 23.4 minutes and 97 CPU minutes
+       on 8 cores (design notes).
    * - R4
      - A break in the Metal4 plane cannot fail crosstalk, because the
        aggressor's field never reaches Metal4.

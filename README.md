@@ -58,8 +58,9 @@ prints.
 ## Set-up
 
 The project needs `signoff`, the sign-off command of this team, together with
-ngspice 45, xschem, Yosys with read_slang, Python 3 with pytest, and the IHP
-SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`). Only a run whose last line
+ngspice 45, xschem, Yosys with read_slang, Python 3 with pytest (and
+matplotlib for `make plots`), and the IHP SG13G2 kit under `$PDK_ROOT`
+(default `/opt/pdk`). Only a run whose last line
 is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that
 failed is on the pending list.
 
