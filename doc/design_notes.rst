@@ -176,8 +176,9 @@ switch junctions. At ff_hot the fit error of 2.2 LSB is above the 1.6 LSB of
 the planned error budget, with a margin of 0.8 LSB to the 3 LSB row. Its
 residuals alternate in sign between neighbouring inputs in the middle of the
 range (+2.2 LSB at -0.3 V, -1.7 LSB at -0.1 V, +1.4 LSB at +0.1 V), while
-at tt and ss_cold none exceeds 0.93 LSB. The cause has not been found yet. Power at tt is 3.1 uW against the 5.0 uW budget and the 8 uW stretch
-row, and at ff_hot the leakage of the logic doubles it.
+at tt and ss_cold none exceeds 0.93 LSB. The cause has not been found yet.
+Power at tt is 3.1 uW against the 5.0 uW budget and the 8 uW stretch row,
+and at ff_hot the leakage of the logic doubles it.
 
 CPU time of the whole-converter run
 -----------------------------------
@@ -187,11 +188,12 @@ cards the convert runs took 19 CPU minutes for 35.6 us at tt and 21 CPU
 minutes for 38.5 us in the first sample (four runs at once on the 8-core
 machine), and the stand-in runs above took 22 to 24 minutes each for the
 whole 40.8 us (three at once), so a whole run costs about 22 CPU minutes at
-reltol 1e-4. A trial at reltol 1e-3 came to about 12.5. Matrix load, that is device evaluation, takes about 80 % of it.
-Each Newton iteration costs about 12 ms, for about 1,700 PSP103 devices,
-of which 1,406 are in the synthesized sar_ctrl (30 flip-flops of 32
-devices each, and 93 gates) and 205 in the analog blocks. A run needs about 130 time points per clock period
-and 5 to 8 iterations per point. The logic's share of the devices cannot
+reltol 1e-4. A trial at reltol 1e-3 came to about 12.5. Matrix load, that
+is device evaluation, takes 75 to 85 % of it. Each Newton iteration costs
+about 12 ms, for about 1,700 PSP103 devices, of which 1,406 are in the
+synthesized sar_ctrl (30 flip-flops of 32 devices each, and 93 gates) and
+205 in the analog blocks. A run needs about 290 time points per clock
+period at reltol 1e-4 (130 at 1e-3), with 4 to 5 iterations per point. The logic's share of the devices cannot
 shrink much, since the register count is already the planned 30. The
 budget is missed by a factor of about 3, so six convert runs in CI take
 about 130 CPU minutes against the 48 planned. On 8 cores they run side by
@@ -249,9 +251,9 @@ Convergence of the whole-converter run
 
    With ``set ngdebug`` ngspice reports a NaN node voltage, and after the
    stop every PSP103 instance shows NaN currents. The kit's PSP103 cards,
-   compiled through OSDI, produce the NaN at some Newton iterate, and since
-   each retry at a shorter step starts from that iterate the run cannot
-   recover. The NaN needs the gate-to-channel current branch of the model:
+   compiled through OSDI, produce the NaN at some Newton iterate. Each retry
+   at a shorter step appears to start from that iterate, so the run cannot
+   recover (read from the ngspice source, not tested). The NaN needs the gate-to-channel current branch of the model:
    with ``swigate=0`` (or ``iginvlw=0``) in a private copy of the cards, the
    logic alone ran its 61 clock periods in 8 runs out of 8 at tt, ss and ff,
    while every run with the kit's cards stopped between 0.67 and 17.7 us.
