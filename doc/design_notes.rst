@@ -178,7 +178,8 @@ residuals alternate in sign between neighbouring inputs in the middle of the
 range (+2.2 LSB at -0.3 V, -1.7 LSB at -0.1 V, +1.4 LSB at +0.1 V), while
 at tt and ss_cold none exceeds 0.93 LSB. The cause has not been found yet.
 Power at tt is 3.1 uW against the 5.0 uW budget and the 8 uW stretch row,
-and at ff_hot the leakage of the logic doubles it.
+and at ff_hot the VDD part doubles to 6.1 uW, which has not been broken down
+yet.
 
 CPU time of the whole-converter run
 -----------------------------------
