@@ -39,7 +39,6 @@ rinn srcn vinn 1k
 + v(xdut.top_p) v(xdut.top_n) v(xdut.cmp_clk) v(xdut.cmp_p) v(xdut.cmp_n)
 .tran 10n {98*period}
 
-
 .control
 run
 let valid_mid = v(valid) - 0.5*v(vdd)

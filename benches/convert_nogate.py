@@ -21,7 +21,7 @@ import tomllib
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "python"))
 
-from comet_sar.fit import FitError, fit_error_lsb, read_conversions, read_figures  # noqa: E402
+from comet_sar.fit import FitError, fit_log  # noqa: E402
 
 CELLS = ["sample_switch", "comparator", "plate_driver", "trim_driver", "trim_reset"]
 SWIGATE = re.compile(r"(swigate\s*=\s*)1\.0")
@@ -81,8 +81,7 @@ def binding_rows(limits, corner):
     return rows
 
 
-def corner_settings(name):
-    limits = read_limits()
+def corner_settings(limits, name):
     with open(os.path.join(ROOT, "signoff", "comet_sar.toml"), "rb") as handle:
         options = tomllib.load(handle).get("spice", {}).get("options", "")
     for corner in limits["corner"]:
@@ -148,7 +147,8 @@ def main(argv):
     parser.add_argument("--reuse", action="store_true", help="judge the folder's last run.log again")
     args = parser.parse_args(argv)
 
-    corner, options = corner_settings(args.corner)
+    limits = read_limits()
+    corner, options = corner_settings(limits, args.corner)
     folder = os.path.abspath(args.folder or os.path.join(ROOT, "build", "nogate", args.corner))
     os.makedirs(folder, exist_ok=True)
     if args.reuse:
@@ -178,14 +178,11 @@ def main(argv):
         print(f"convert_nogate: the simulation failed: {reason}")
         return 1
     try:
-        figures = read_figures(log.splitlines())
-        inputs, codes = read_conversions(figures)
-        error = fit_error_lsb(inputs, codes)
+        figures, error, report = fit_log(log.splitlines())
     except FitError as problem:
         print(f"convert_nogate: no fit: {problem}")
         return 1
-    for vin, code in sorted(zip(inputs, codes)):
-        print(f"# {vin:+.3f} V -> {int(code)}")
+    print("\n".join(report))
     for name in ("power_uw", "vdd_power_uw", "vref_power_uw"):
         if name not in figures:
             print(f"convert_nogate: {name} was not printed")
@@ -196,7 +193,7 @@ def main(argv):
     # one nominal run; rows with mismatch samples are held to it only as a stand-in
     figures["fit_error_lsb"] = error
     missed = 0
-    for name, figure, limit in binding_rows(read_limits(), args.corner):
+    for name, figure, limit in binding_rows(limits, args.corner):
         verdict = "met" if figures[figure] <= limit else "missed"
         missed += verdict == "missed"
         print(f"stand-in for row {name}: {figure} {figures[figure]:.4f} against at most {limit}, {verdict}")

@@ -26,7 +26,6 @@ xrst rst_n rst_src bench 0 sg13g2_buf_1
 + v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0)
 .tran 10n {34*period}
 
-
 .control
 run
 let ivref_ua = -i(vvref)*1e6
@@ -41,17 +40,21 @@ let tvalid = -1
 meas tran tvalid when valid_mid=0 rise=1 td=$&trelease
 let tread = tvalid + 100e-9
 let code = 0
+let missing = 0
 let bit = 9
 while bit >= 0
+  let level = -1
   meas tran level find v(dout$&bit) at=$&tread
-  meas tran rail find v(vdd) at=$&tread
-  if level > 0.5*rail
+  if level lt -0.5
+    let missing = 1
+  end
+  if level gt 0.5*v(vdd)[length(v(vdd))-1]
     let code = code + 2^bit
   end
   let bit = bit - 1
 end
 print vref_before_vdd_ua vref_peak_ua vref_min_ua vdd_peak_ua
-if tvalid gt 0
+if tvalid gt 0 & missing eq 0
   let first_code = code
   let first_valid_us = tvalid*1e6
   print first_valid_us first_code

@@ -103,3 +103,12 @@ def read_conversions(figures, count=INPUT_COUNT):
         inputs.append(figures[f"vin_{index}"])
         codes.append(figures[f"code_{index}"])
     return inputs, codes
+
+
+def fit_log(lines):
+    """Figures, conversions and fit error of one convert log, with their report lines."""
+    figures = read_figures(lines)
+    inputs, codes = read_conversions(figures)
+    error = fit_error_lsb(inputs, codes)
+    report = [f"# {vin:+.3f} V -> {int(code)}" for vin, code in sorted(zip(inputs, codes))]
+    return figures, error, report
