@@ -6,7 +6,7 @@ XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 CELLS := sample_switch comparator plate_driver trim_driver trim_reset
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists synth test pytest signoff convert-tt convert-nogate plots clean
+.PHONY: all netlists synth test pytest signoff convert-tt convert-smoke convert-standin standin-all repro-nan plots clean
 
 all: netlists synth
 
@@ -29,14 +29,16 @@ build/synth/sar_ctrl.v: rtl/sar_ctrl.sv synth/synth.tcl
 build/synth/sar_ctrl.spice: build/synth/sar_ctrl.v synth/spice_netlist.py
 	python3 synth/spice_netlist.py build/synth/sar_ctrl.v -o $@
 
-# the README's test command: build from source, sign off, then the project's tests
-# The stand-in for the convert rows runs beside signoff, since each takes about 25 minutes.
+# the README's test command: build from source, sign off every configuration, then the project's tests
+# The stand-in smoke run goes beside signoff, because the convert runs set the wall time.
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
 test: all
-	$(MAKE) -j2 signoff convert-nogate
+	$(MAKE) -j2 signoff convert-smoke
 	$(MAKE) pytest
 
 signoff:
-	signoff run signoff/comet_sar.toml
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 pytest:
 	python3 -m pytest -q tests
@@ -45,10 +47,30 @@ pytest:
 convert-tt: all
 	signoff sim signoff/comet_sar.toml convert --corner tt
 
-# the convert bench on the kit's MOS cards with their gate-to-channel current off
+# stand-in runs: gate-to-channel current off inside the standard cells only
 CORNER ?= tt
-convert-nogate: all
-	python3 benches/convert_nogate.py --corner $(CORNER)
+SEED ?=
+STANDIN_RUNS := tt ss_cold ff_hot tt_seed1 tt_seed2 tt_seed3
+
+convert-smoke: all
+	python3 benches/convert_standin.py --corner tt --conversions 2 --folder build/standin/smoke
+
+convert-standin: all
+	python3 benches/convert_standin.py --corner $(CORNER) $(if $(SEED),--seed $(SEED))
+
+# eight inputs at the three corners and at tt with three mismatch seeds, side by side
+standin-all: all
+	@mkdir -p build/standin
+	@pids=""; for run in $(STANDIN_RUNS); do \
+	  corner=$${run%_seed*}; seed=$${run#$$corner}; seed=$${seed#_seed}; \
+	  python3 benches/convert_standin.py --corner $$corner $${seed:+--seed $$seed} > build/standin/$$run.out 2>&1 & \
+	  pids="$$pids $$!"; \
+	done; status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for run in $(STANDIN_RUNS); do echo "== $$run"; cat build/standin/$$run.out; done; exit $$status
+
+# the convergence stop of the kit's cards on sar_ctrl alone
+repro-nan: all
+	signoff sim signoff/comet_sar.toml logic_nan --corner ss_cold
 
 plots: all
 	python3 doc/plots/plot_conversion.py

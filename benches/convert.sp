@@ -1,5 +1,6 @@
 comet_sar converting eight DC inputs
-.param vdd=1.2 vref=1.0 period=416.667n vcm_in=0.5
+.param vdd=1.2 vref=1.0 period=416.667n vcm_in=0.5 conversions=8
+.csparam conversions={conversions}
 .include spice/cdac_half_wires.spice
 .include spice/comet_sar.spice
 .include build/synth/sar_ctrl.spice
@@ -37,7 +38,7 @@ rinn srcn vinn 1k
 .save v(srcp) v(srcn) v(vdd) v(vref) v(valid) v(clk) v(dout9) v(dout8) v(dout7) v(dout6) v(dout5)
 + v(dout4) v(dout3) v(dout2) v(dout1) v(dout0) i(vvdd) i(vvref)
 + v(xdut.top_p) v(xdut.top_n) v(xdut.cmp_clk) v(xdut.cmp_p) v(xdut.cmp_n)
-.tran 10n {98*period}
+.tran 10n {(2+12*conversions)*period}
 
 .control
 run
@@ -47,7 +48,7 @@ let vddp = -v(vdd)*i(vvdd)
 let vrefp = -v(vref)*i(vvref)
 * every measure is preset, because a failed meas keeps its last value
 let k = 1
-while k <= 8
+while k <= conversions
   let tvalid = -1
   meas tran tvalid when valid_mid=0 rise=$&k
   if tvalid lt 0
@@ -83,9 +84,9 @@ end
 let tfirst = -1
 let tlast = -1
 meas tran tfirst when valid_mid=0 rise=1
-meas tran tlast when valid_mid=0 rise=8
+meas tran tlast when valid_mid=0 rise=$&conversions
 if tfirst lt 0 | tlast lt 0
-  echo "power: fewer than eight conversions"
+  echo "power: fewer conversions than asked for"
 else
   meas tran pvdd avg vddp from=$&tfirst to=$&tlast
   meas tran pvref avg vrefp from=$&tfirst to=$&tlast
