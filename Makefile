@@ -6,7 +6,7 @@ XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 CELLS := sample_switch comparator plate_driver trim_driver trim_reset
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists synth test pytest signoff convert-tt convert-smoke convert-standin standin-all repro-nan plots clean
+.PHONY: all netlists synth test pytest signoff convert-tt convert-smoke convert-standin standin-all repro-nan crossings comparator-offset plots clean
 
 all: netlists synth
 
@@ -67,6 +67,14 @@ standin-all: all
 	  pids="$$pids $$!"; \
 	done; status=0; for pid in $$pids; do wait $$pid || status=1; done; \
 	for run in $(STANDIN_RUNS); do echo "== $$run"; cat build/standin/$$run.out; done; exit $$status
+
+# corner crossings outside CI, one table in build/crossings
+crossings: all
+	python3 benches/crossings.py
+
+# comparator offset over ten mismatch samples at both common modes, outside CI
+comparator-offset: all
+	signoff sim signoff/comet_sar.toml compare_offset --corner tt --samples 10 --at vcm=0.05,0.5 --out build/comparator_offset
 
 # the convergence stop of the kit's cards on sar_ctrl alone
 repro-nan: all

@@ -13,6 +13,7 @@ import argparse
 import glob
 import os
 import re
+import resource
 import shutil
 import subprocess
 import sys
@@ -254,8 +255,9 @@ def main(argv):
                                                 env=dict(os.environ, SPICE_USERINIT_DIR=folder)).returncode
             finally:
                 shutil.rmtree(copies, ignore_errors=True)
+            used = resource.getrusage(resource.RUSAGE_CHILDREN)
             print(f"stand-in, {LABEL[args.cells]} ({len(moved)} cells, swigate = 0 in {count} cards), "
-                  f"{where}; run in {folder}")
+                  f"{where}; run in {folder}, {(used.ru_utime + used.ru_stime) / 60:.1f} CPU minutes")
     except StandInError as problem:
         print(f"convert_standin: {problem}")
         return 1

@@ -39,6 +39,137 @@ The worst settling error is 0.05 LSB against the 0.25 LSB target. The
 injection varies by at most 0.16 mV over the input range, and both halves
 inject alike, so the differential part is below 0.1 LSB.
 
+Comparator tail length
+----------------------
+
+The first-stage tail M3 was compared at 1u/1u and 1u/2u on noise, decision
+time and energy. In weak inversion the integrated input noise depends mainly
+on the charge on the integrating nodes and on gm/Id, so more tail current does
+not lower it. The shorter tail moves the input pair towards moderate inversion
+and raises the noise by about 10 %. The 1u/2u tail is kept, because it leaves
+margin in the noise budget at the common mode of the last decisions and still
+decides well within 20 ns at ss_cold. The figures for 1u/1u were taken with
+only the length of M3 changed in the netlist, in a scratch copy.
+
+.. list-table:: ``signoff sim compare_noise --at vcm=0.05,0.5`` and ``signoff sim compare --corner ss_cold``
+   :header-rows: 1
+
+   * - Tail
+     - Noise at tt, vcm 0.05 / 0.5 (uV, estimate)
+     - Noise at ff_hot (uV, estimate)
+     - Decision at ss_cold, vcm 0.05 / 0.5 (ns)
+     - Energy per decision at tt (fJ)
+   * - 1u/2u
+     - 225 / 211
+     - 283 / 272
+     - 6.17 / 13.76
+     - 228 / 206
+   * - 1u/1u
+     - 249 / 230
+     - 314 / 299
+     - 3.60 / 8.43
+     - 204 / 181
+
+With the 1u/2u tail the planted fault (M3 at minimum width) decides in
+48.4 ns at ss_cold and 0.5 V common mode and fails the decision row. Ten
+decisions per conversion cost 0.41 to 0.46 uW, inside the 0.5 uW budget.
+The noise budget of 250 uV is stated at tt. At ff_hot both lengths exceed
+it, so the model must take the noise of its own corner.
+
+The noise figure is an estimate of the input stage alone, because ngspice
+has no periodic noise analysis. The bench holds both integrating nodes of a
+second copy of the cell at half their trip level with CLK high, and reads the
+difference of the holding currents with ``.noise``, referred to a
+differential input. The input density is weighted by sinc^2 for the
+integration time, which is measured in the same deck from the clock edge
+until a latch node has fallen by a tenth of the supply. Flicker noise counts
+from 1 kHz and adds about 5 % to the white part. The second stage and the
+reset noise of the integrating nodes (about 0.3 mV over a first-stage gain
+of about 7) are not included. Energy is taken from the comparator's own
+supply over two decisions of opposite sign at 0.85 mV, with the flip-flop
+loads.
+
+Comparator offset
+-----------------
+
+``make comparator-offset`` finds the offset of ten mismatch samples at tt by
+bisection to 10 uV, with the DAC-sized sources of the decision bench.
+
+.. list-table:: ``make comparator-offset``, 10 samples at tt
+   :header-rows: 1
+
+   * - Common mode
+     - Mean (mV)
+     - Sigma (mV)
+     - Range (mV)
+   * - 0.5 V
+     - -0.10
+     - 1.74
+     - -2.76 to +2.08
+   * - 0.05 V
+     - -0.20
+     - 1.88
+     - -3.40 to +2.12
+   * - Change per sample
+     - -0.09
+     - 0.35
+     - worst 0.65
+
+The absolute offset only shifts the code. The change over the common-mode
+range is 0.20 LSB at one sigma, at 1.70 mV per LSB at the comparator. Two of
+the ten samples change by 0.37 LSB, above the 0.3 LSB of the error budget,
+and at three sigma the change reaches about 0.6 LSB. The eight-input rows
+still hold with mismatch on the stand-in (1.23 LSB at worst of three samples),
+so the budget line is open rather than a row. Larger input devices would
+reduce it and have not been tried.
+
+Corner crossings
+----------------
+
+``make crossings`` runs the shortest bench of each block at the crossings
+named in the architecture and writes ``build/crossings/crossings.md``. Its
+corners are kept in a configuration of their own outside the sign-off folder
+(``benches/crossings.toml``), with the cells and decks of the converter's
+configuration, which the script checks. Every block meets its row or target
+at every crossing. The array figures are on the wire-load estimates, because
+the run was made before the array was drawn.
+
+.. list-table:: ``make crossings``
+   :header-rows: 1
+
+   * - Crossing
+     - sample_switch settling (LSB)
+     - compare vcm 0.05 / 0.5 (ns)
+     - array_gain (%)
+     - trim_weight code 0 / 8 / 15 (LSB)
+   * - ss, 1.08 V, 85 C, wcs
+     - 0.00005
+     - 6.72 / 11.31
+     - 4.90
+     - -0.80 / -0.005 / +0.69
+   * - ff, 1.08 V, 85 C, bcs
+     - 0
+     - 4.44 / 6.43
+     - 4.82
+     - -0.80 / -0.003 / +0.69
+   * - ff, 1.32 V, -20 C, bcs
+     - 0
+     - 2.89 / 3.90
+     - 4.82
+     - -0.80 / -0.004 / +0.69
+   * - ss, 1.08 V, -20 C, bcs
+     - 0.012
+     - 6.17 / 13.77
+     - 4.82
+     - -0.80 / -0.004 / +0.69
+   * - ff, 1.32 V, 85 C, wcs
+     - 0.00005
+     - 3.12 / 3.91
+     - 4.90
+     - -0.80 / -0.004 / +0.69
+
+All crossings together take under 8 CPU minutes.
+
 Capacitor array on estimates
 ----------------------------
 
@@ -117,69 +248,143 @@ plate together.
 Whole converter on the stand-in cards
 -------------------------------------
 
-``make convert-nogate CORNER=...`` runs the convert deck on the kit's MOS
-cards with only their gate-to-channel current switched off (see the failure
-notes below for why). Each run converts the eight DC inputs in one transient
-on the schematic with the synthesized logic, nominal devices, no mismatch.
+On the kit's cards the whole-converter transient stops before its eighth
+conversion (see the convergence note below), so the convert rows have no
+figure from signoff. ``benches/convert_standin.py`` runs the same deck on a
+stand-in: a private copy of the two low-voltage MOS subcircuits with
+``swigate = 0`` is used by the devices inside the standard cells (the
+synthesized sar_ctrl and the bench's clock, reset, tie and load cells), while
+the sample switches, the comparator, the drivers and the trim resets keep the
+kit's full cards. The copy is made outside the repository for each run. A
+mismatch sample loads the kit's mismatch sections with the same seed that
+signoff would give it. Every figure it prints names the corner and sample it
+ran and is called a stand-in figure, never a met row.
 
-.. list-table:: ``python3 benches/convert_nogate.py --corner CORNER``
+.. list-table:: ``make standin-all`` (schematic, estimated wire loads; one run each)
    :header-rows: 1
 
    * - Input (V)
      - tt
      - ss_cold
      - ff_hot
+     - tt seed 1
+     - tt seed 2
+     - tt seed 3
    * - -0.7
      - 128
      - 130
      - 127
+     - 129
+     - 129
+     - 130
    * - -0.5
+     - 239
      - 238
+     - 239
+     - 240
+     - 239
      - 238
-     - 236
    * - -0.3
      - 348
      - 348
+     - 349
+     - 348
+     - 349
      - 349
    * - -0.1
      - 456
      - 457
      - 455
+     - 458
+     - 457
+     - 458
    * - +0.1
      - 567
      - 566
      - 568
+     - 568
+     - 568
+     - 567
    * - +0.3
      - 675
      - 675
+     - 677
+     - 676
      - 675
+     - 676
    * - +0.5
      - 785
-     - 784
+     - 785
      - 786
+     - 785
+     - 785
+     - 785
    * - +0.7
-     - 894
+     - 895
      - 893
      - 897
-   * - fit_error_lsb
-     - 0.93
-     - 0.73
-     - 2.21
-   * - power_uw (VDD, VREF)
-     - 3.11 (2.89, 0.23)
-     - 2.30 (2.05, 0.25)
-     - 6.27 (6.06, 0.22)
+     - 895
+     - 895
+     - 895
+   * - fit_error_lsb (row limit 2 at tt, 3 at every corner)
+     - 0.92
+     - 0.70
+     - 2.36
+     - 0.98
+     - 1.23
+     - 1.04
+   * - power_uw (limit 20, stretch 8)
+     - 3.11
+     - 2.30
+     - 6.28
+     - 3.10
+     - 3.38
+     - 3.12
 
 The slope is about 547 codes/V, 7 % above the ideal 512 codes/V, which is the
 top-plate attenuation by the array parasitic, the comparator input and the
-switch junctions. At ff_hot the fit error of 2.2 LSB is above the 1.6 LSB of
-the planned error budget, with a margin of 0.8 LSB to the 3 LSB row. Its
-residuals alternate in sign between neighbouring inputs in the middle of the
-range (+2.2 LSB at -0.3 V, -1.7 LSB at -0.1 V, +1.4 LSB at +0.1 V), while
-at tt and ss_cold none exceeds 0.93 LSB. The cause has not been found yet.
-Power at tt is 3.1 uW against the 5.0 uW budget and the 8 uW stretch row,
-and at ff_hot the VDD part doubles to 6.1 uW, which has not been broken down
-yet.
+switch junctions. Power at tt is 3.1 uW (2.88 uW from VDD, 0.23 uW from
+VREF) against the 5.0 uW budget. At ff_hot the VDD part doubles to 6.1 uW,
+which is leakage of the logic at 85 C and has not been broken down further.
+The three mismatch samples at tt are the only figures for dc_inputs_tt until
+the kit's cards run through. Each run took about 23 CPU minutes (six side by
+side on the 8-core machine, 24 minutes of wall time).
+
+What the stand-in choice moves
+   The earlier stand-in switched gate current off on every device, including
+   the sample switches and the comparator inputs, whose gate leakage acts on
+   the held top plates. Against it, the new stand-in moves single codes by at
+   most 2 (tt: -0.5 V from 238 to 239 and +0.7 V from 894 to 895; ff_hot:
+   -0.5 V from 236 to 239 and +0.3 V from 675 to 677). The fit error moves
+   from 0.93 to 0.92 LSB at tt, from 0.73 to 0.70 LSB at ss_cold and from
+   2.21 to 2.36 LSB at ff_hot, and power from 3.11 to 3.11 uW at tt and from
+   6.27 to 6.28 uW at ff_hot. The gate leakage of the analog devices is
+   therefore not what sets the ff_hot fit.
+
+Which cells lose gate current
+   The convergence stop needs the gate-to-channel current of the flip-flop
+   cells, so the smallest copy would touch those cells alone
+   (``--cells flipflops``). With that copy the whole deck ran through at tt
+   and ff_hot but stopped at 40.6 us at ss_cold, after the eighth
+   conversion, so it is not safe at every corner. With every standard cell
+   on the copy (84 cell types of the library, of which the converter and its
+   bench use 15) the deck ran through at every corner and sample above, so
+   that set is the stand-in. No analog block is on the copy.
+
+Two conversions in CI
+   CI runs ``make convert-smoke``: the first two conversions (-0.1 and
+   +0.3 V) at tt on the stand-in, which fails unless both codes come out in
+   order with a slope within 20 % of the ideal. It gave 456 and 675 and
+   3.17 uW over the one whole conversion between them. It judges no row.
+
+Power-up
+   ``python3 benches/convert_standin.py --deck benches/power_up.sp
+   --folder build/standin/power_up`` applies VREF at 1 us and ramps VDD from
+   3 to 5 us at tt. With VDD still at 0 V the VREF current averages 0.13 uA
+   (1.5 to 3 us), so no junction is forward biased. While VDD ramps, VREF
+   peaks at 5.9 uA and sinks at most 1.4 uA, and VDD peaks at 2.24 mA. The
+   first conversion after RST_N (+0.3 V) is valid at 12.5 us with code 675,
+   the code that the convert runs give for that input.
 
 CPU time of the whole-converter run
 -----------------------------------
@@ -230,12 +435,12 @@ Comparator output latch
    buffer the latch nodes into a NOR SR latch.
 
 Comparator tail
-   With a 1u/1u tail the decision at ss_cold was fast enough that even a
-   tail at minimum width passed the decision row (28 ns), so the planted
-   fault was not caught. The tail was lengthened to 1u/2u for its own
-   reason: less current, a better gm/Id of the input pair, and use of the
-   20 ns budget at ss_cold. The design decides in 13.8 ns at ss_cold and the
-   fault now takes 48.4 ns.
+   With a 1u/1u tail even a tail at minimum width decided in 28 ns at
+   ss_cold, so the planted fault was not caught, and the tail was
+   lengthened to 1u/2u. The length was then chosen again on its own merits
+   (see the comparator tail length above). 1u/2u gives about 10 % less
+   input noise than 1u/1u and decides in 13.8 ns at ss_cold, and the fault
+   takes 48.4 ns.
 
 Time step of the whole-converter run
    ``.tran 1n`` also caps the largest time step at 1 ns in ngspice, so the
@@ -264,13 +469,27 @@ Convergence of the whole-converter run
    the supplies fed without series resistance, which is why the bench now
    feeds them straight from its sources.
 
+   Diagnostic runs made outside this repository (one run each, not repeated
+   here but for the reproducer below) narrowed the NaN to the flip-flop
+   cells (sg13g2_dfrbpq_1). With gate current off only in their devices the logic alone ran through,
+   and with gate current everywhere but in them it stopped. A build of the
+   kit's PSP103 source that printed the gate-current values stopped where the
+   kit's build stops and never printed a NaN value at finite voltages, so the
+   NaN is most likely in a derivative. No single device swept in DC over
+   +-6 V gives a NaN, and inside the flip-flop no single group of devices
+   carries it alone. OSDI devices evaluate the last iterate and ngspice does
+   not restore it after a rejected step, so one NaN ends the run. No way was
+   found for the design to avoid it without changing the logic's cells.
+
+   ``tests/cases/logic_nan.sp`` keeps the reproducer: sar_ctrl alone with
+   its clock and reset buffers and decisions that toggle every third period,
+   on the kit's cards. ``make repro-nan`` (``signoff sim
+   signoff/comet_sar.toml logic_nan --corner ss_cold``) stopped with
+   "timestep too small" at 16.5 us of its 40.8 us.
+
    The kit's cards are what signoff simulates, so the rows of the convert
-   bench stand on the pending list as a tool item. As the smallest check of
-   its own, ``make convert-nogate`` runs the same deck on the kit's cards
-   with only ``swigate`` set to 0, in a copy made outside the repository.
-   This drops the gate tunnelling current, which adds to the leakage of the
-   floating top plates. Its effect on the codes has not been measured, so
-   these figures describe the converter but sign nothing off.
+   bench stand on the pending list as a tool item, whose reason names this
+   cause. The stand-in described above gives their figures.
 
    Before the cause was found, ``signoff sim signoff/comet_sar.toml convert
    --corner tt`` with the kit's cards reached 35.6 us at tt, and the first

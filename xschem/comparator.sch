@@ -49,7 +49,7 @@ C {lab_pin.sym} 1920 -130 0 1 {name=p16 lab=VDD}
 C {lab_pin.sym} 1920 -70 0 1 {name=p17 lab=TAIL}
 C {lab_pin.sym} 1880 -100 0 0 {name=p18 lab=CLKB}
 C {lab_pin.sym} 1920 -100 0 1 {name=p19 lab=VDD}
-T {1u/2u: about 4 uA a side at tt, uses the ss_cold time for gain; long l for steady current} 1860 -50 0 0 0.2 0.2 {}
+T {1u/2u: about 4.4 uA a side at tt, deeper weak inversion and about 10 % less noise than 1u/1u} 1860 -50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2800 -100 0 0 {name=M4
 l=0.2u
 w=8u
@@ -114,7 +114,7 @@ C {lab_pin.sym} 2820 130 0 1 {name=p36 lab=VDD}
 C {lab_pin.sym} 2820 190 0 1 {name=p37 lab=VDD}
 C {lab_pin.sym} 2780 160 0 0 {name=p38 lab=DP}
 C {lab_pin.sym} 2820 160 0 1 {name=p39 lab=VDD}
-T {3u x 1u gate: about 45 fF on each Di node, sets the noise near 230 uV rms} 2760 210 0 0 0.2 0.2 {}
+T {3u x 1u gate: about 45 fF on each Di node, sets the noise near 220 uV rms at tt} 2760 210 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 420 0 0 {name=M9
 l=1u
 w=3u
@@ -127,7 +127,7 @@ C {lab_pin.sym} 120 390 0 1 {name=p40 lab=VDD}
 C {lab_pin.sym} 120 450 0 1 {name=p41 lab=VDD}
 C {lab_pin.sym} 80 420 0 0 {name=p42 lab=DN}
 C {lab_pin.sym} 120 420 0 1 {name=p43 lab=VDD}
-T {3u x 1u gate: about 45 fF on each Di node, sets the noise near 230 uV rms} 60 470 0 0 0.2 0.2 {}
+T {3u x 1u gate: about 45 fF on each Di node, sets the noise near 220 uV rms at tt} 60 470 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 420 0 0 {name=M10
 l=0.13u
 w=1u
