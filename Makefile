@@ -5,10 +5,11 @@ export PDK_ROOT PDK
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 CELLS := sample_switch comparator plate_driver trim_driver trim_reset
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all netlists synth test pytest signoff convert-tt convert-smoke convert-standin standin-all repro-nan crossings comparator-offset plots clean
+.PHONY: all netlists synth layout test pytest signoff convert-tt convert-smoke convert-standin standin-all repro-nan crossings comparator-offset plots clean
 
-all: netlists synth
+all: netlists synth layout
 
 netlists: $(NETLISTS)
 
@@ -18,6 +19,18 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' -o $(CURDIR)/build/xschem $<
 	@grep -q '^\.subckt $*' $@ || { echo "no subcircuit $* in $@"; rm -f $@; exit 1; }
 	@! grep -q 'IS MISSING' $@ || { grep 'IS MISSING' $@; rm -f $@; exit 1; }
+
+layout: build/layout/cdac_half.gds build/layout/cdac_xtalk.gds
+
+build/layout/cdac_half.gds: layout/cdac_half.tcl
+	$(MAGIC) layout/cdac_half.tcl </dev/null
+
+build/layout/cdac_xtalk.gds: layout/cdac_xtalk.tcl layout/cdac_half.tcl
+	$(MAGIC) layout/cdac_xtalk.tcl </dev/null
+
+# the extracted array for the stand-in, as signoff extracts it
+build/extracted/cdac_half.spice: build/layout/cdac_half.gds spice/cdac_half.spice
+	signoff extract signoff/cdac_half.toml cdac_half
 
 synth: build/synth/sar_ctrl.spice
 
@@ -52,14 +65,14 @@ CORNER ?= tt
 SEED ?=
 STANDIN_RUNS := tt ss_cold ff_hot tt_seed1 tt_seed2 tt_seed3
 
-convert-smoke: all
+convert-smoke: all build/extracted/cdac_half.spice
 	python3 benches/convert_standin.py --corner tt --conversions 2 --folder build/standin/smoke
 
-convert-standin: all
+convert-standin: all build/extracted/cdac_half.spice
 	python3 benches/convert_standin.py --corner $(CORNER) $(if $(SEED),--seed $(SEED))
 
 # eight inputs at the three corners and at tt with three mismatch seeds, side by side
-standin-all: all
+standin-all: all build/extracted/cdac_half.spice
 	@mkdir -p build/standin
 	@pids=""; for run in $(STANDIN_RUNS); do \
 	  corner=$${run%_seed*}; seed=$${run#$$corner}; seed=$${seed#_seed}; \
@@ -82,6 +95,7 @@ repro-nan: all
 
 plots: all
 	python3 doc/plots/plot_conversion.py
+	python3 doc/plots/plot_layout.py
 
 clean:
 	rm -rf build

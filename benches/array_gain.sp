@@ -1,8 +1,11 @@
-array_gain: top-plate gain of one loaded array half, every plate stepped from VREF to VSS
+array_gain: top-plate gain of one extracted array half, every plate stepped from VREF to VSS
 
-* Until the array is drawn this stands on the wire-load estimate of
-* cdac_half_loaded, not on an extraction.
-.include spice/cdac_half_wires.spice
+* The array is the extracted cdac_half.
+
+* drivers and resets from their schematics, which have no layout
+.include build/xschem/plate_driver.spice
+.include build/xschem/trim_driver.spice
+.include build/xschem/trim_reset.spice
 
 .param vdd=1.2 vref=1.0
 
@@ -70,7 +73,7 @@ XT0 sw5 vdd tb0 vref 0 trim_driver
 
 XDAC top b8 b7 b6 b5 b4 b3 b2 b1 b0 bd x3 x2 x1 x0
 + tb15 tb14 tb13 tb12 tb11 tb10 tb9 tb8 tb7 tb6 tb5 tb4 tb3 tb2 tb1 tb0 0
-+ cdac_half_loaded
++ cdac_half
 
 .save v(top) v(b8) v(tb15)
 

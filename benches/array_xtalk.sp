@@ -1,9 +1,11 @@
-array_xtalk: floating top plate of one loaded array half under a TopMetal1 line edge
+array_xtalk: floating top plate of one extracted array half under a TopMetal1 line edge
 
-* The couplings of cdac_xtalk and the loads of cdac_half_loaded are
-* estimates, and this figure stands on them until the array is drawn.
-.include spice/cdac_half_wires.spice
-.include spice/cdac_xtalk.spice
+* cdac_xtalk is extracted from its layout, couplings of the line included.
+
+* drivers and resets from their schematics, which have no layout
+.include build/xschem/plate_driver.spice
+.include build/xschem/trim_driver.spice
+.include build/xschem/trim_reset.spice
 
 .param vdd=1.2 vref=1.0
 
@@ -63,12 +65,9 @@ XT0 0 0 tb0 vref 0 trim_driver
 VAGG agg_src 0 PWL(0 0 150n 0 151n {vdd})
 RAGG agg_src agg 500
 
-* ring tie into the VSS grid
-RRING ring 0 2
-
 XDAC top b8 b7 b6 b5 b4 b3 b2 b1 b0 bd x3 x2 x1 x0
 + tb15 tb14 tb13 tb12 tb11 tb10 tb9 tb8 tb7 tb6 tb5 tb4 tb3 tb2 tb1 tb0 0
-+ agg ring cdac_xtalk
++ agg cdac_xtalk
 
 .save v(top) v(agg)
 

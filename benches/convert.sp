@@ -1,7 +1,7 @@
 comet_sar converting eight DC inputs
 .param vdd=1.2 vref=1.0 period=416.667n vcm_in=0.5 conversions=8
 .csparam conversions={conversions}
-.include spice/cdac_half_wires.spice
+.include spice/array_routes.spice
 .include spice/comet_sar.spice
 .include build/synth/sar_ctrl.spice
 

@@ -5,7 +5,7 @@ stops after a NaN Newton iterate that needs the gate-to-channel current of
 the flip-flop cells. This script builds, outside the repository, a copy of the
 two low-voltage MOS subcircuits with swigate = 0, renamed, and a copy of the
 standard-cell netlists whose devices use them. Every analog block keeps the
-kit's full cards. It writes the deck for one corner (and mismatch sample),
+kit's full cards, and the array is the extracted cdac_half. It writes the deck for one corner (and mismatch sample),
 runs ngspice and prints the deck's figures as stand-in figures.
 """
 
@@ -170,7 +170,11 @@ def write_run(folder, copies, kit, corner, options, args, overrides):
         if not os.path.exists(netlist):
             raise StandInError(f"{netlist} is missing; run make netlists")
         lines.append(f".include {netlist}")
-    lines.append(f".include {os.path.join(ROOT, 'spice', 'cdac_half.spice')}")
+    # the drawn array as signoff extracts it
+    array = os.path.join(ROOT, "build", "extracted", "cdac_half.spice")
+    if not os.path.exists(array):
+        raise StandInError(f"{array} is missing; run make build/extracted/cdac_half.spice")
+    lines.append(f".include {array}")
     lines += deck_body(args.deck, overrides)
     with open(os.path.join(folder, "run.sp"), "w") as handle:
         handle.write("\n".join(lines) + "\n")

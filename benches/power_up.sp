@@ -1,6 +1,6 @@
 comet_sar power-up with VREF ahead of VDD
 .param vdd=1.2 vref=1.0 period=416.667n vcm_in=0.5 vin_diff=0.3
-.include spice/cdac_half_wires.spice
+.include spice/array_routes.spice
 .include spice/comet_sar.spice
 .include build/synth/sar_ctrl.spice
 

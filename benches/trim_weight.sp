@@ -1,6 +1,6 @@
 trim_weight: weights of C8 to C5 at trim codes 0, 8 and 15, against 32 plain units
 
-.include spice/cdac_half_wires.spice
+.include spice/array_routes.spice
 
 .param vdd=1.2 vref=1.0
 .param sel8=0 sel7=0 sel6=0 sel5=0 selplain=1 code=0
@@ -78,7 +78,9 @@ XT0 sw5 code0 tb0 vref 0 trim_driver
 
 XDAC top b8 b7 b6 b5 b4 b3 b2 b1 b0 bd x3 x2 x1 x0
 + tb15 tb14 tb13 tb12 tb11 tb10 tb9 tb8 tb7 tb6 tb5 tb4 tb3 tb2 tb1 tb0 0
-+ cdac_half_loaded
++ cdac_half
+XROUTES top b8 b7 b6 b5 b4 b3 b2 b1 b0 x3 x2 x1 x0
++ tb15 tb14 tb13 tb12 tb11 tb10 tb9 tb8 tb7 tb6 tb5 tb4 tb3 tb2 tb1 tb0 0 array_routes
 
 .save v(top)
 
@@ -87,15 +89,18 @@ set num_threads=1
 
 * Gate leakage of the set switch drifts the floating top plate by about
 * 60 uV/us. Both levels are taken on straight lines extrapolated to the
-* edge at 150 ns, so the drift stays out of the ratios.
+* edge at 150 ns, so the drift stays out of the ratios. The level after the
+* edge is read from 300 ns, because a C7 step pulls the held C8 plate down
+* by about 150 mV through the top plate and its driver is still 1.6 mV short
+* at 200 ns.
 
 * reference: B4 to B0 and the dummy, 32 plain units
-tran 1n 300n
+tran 1n 500n
 meas tran early find v(top) at=120n
 meas tran before find v(top) at=148n
-meas tran after find v(top) at=200n
-meas tran late find v(top) at=300n
-let step_ref = before + (before - early)/14 - after + (late - after)/2
+meas tran after find v(top) at=300n
+meas tran late find v(top) at=500n
+let step_ref = before + (before - early)/14 - after + 0.75*(late - after)
 let ref_mv = step_ref*1e3
 print ref_mv
 
@@ -105,12 +110,12 @@ foreach bit 8 7 6 5
   foreach trim 0 8 15
     alterparam code=$trim
     reset
-    tran 1n 300n
+    tran 1n 500n
     meas tran early find v(top) at=120n
     meas tran before find v(top) at=148n
-    meas tran after find v(top) at=200n
-    meas tran late find v(top) at=300n
-    let weight = 32*(before + (before - early)/14 - after + (late - after)/2)/tran1.step_ref
+    meas tran after find v(top) at=300n
+    meas tran late find v(top) at=500n
+    let weight = 32*(before + (before - early)/14 - after + 0.75*(late - after))/tran1.step_ref
     let error_lsb = weight - 2^$bit
     echo "weight_c{$bit}_k{$trim} = $&weight"
     echo "error_c{$bit}_k{$trim} = $&error_lsb"

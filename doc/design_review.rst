@@ -42,9 +42,11 @@ unless a row says otherwise.
      - trim_weight bench stepping each of C8 to C5 at codes 0, 8 and 15, on
        the extracted cdac_half at every corner.
      - First look on the schematic with the estimated p of about one unit:
-       code 8 gives each of C8 to C5 within 0.005 LSB of 2^i units, and the
-       range is -0.80 to +0.69 LSB at tt, ss_cold and ff_hot. The extracted
-       run waits for the drawn array and stays on the pending list.
+       code 8 gave each of C8 to C5 within 0.005 LSB of 2^i units, with a
+       range of -0.80 to +0.69 LSB. The drawn islands have p of 3.8 to 4.2
+       units, so a = 2 gave only 0.77 to 0.82 unit at code 8. See the trim
+       islands in the design notes for the count chosen and the range that
+       the extracted array reaches.
    * - R3
      - CI did not close within 150 CPU minutes: nine whole-converter runs of
        7 to 18 CPU minutes, six extractions and a brute-force trim search.
@@ -68,9 +70,10 @@ unless a row says otherwise.
        tie.
      - The fault entry passes on the clean copy and fails crosstalk on the
        patched one.
-     - Not yet run. The array is not drawn, so the fault waits on the
-       pending list. The schematic estimate already carries the ring's tie
-       as the port RING of cdac_xtalk.
+     - ``signoff run signoff/cdac_xtalk.toml``: the clean extracted cell
+       moves the top plate by well under 0.001 mV at every corner, and the
+       patched copy without the ring's VSS tie by 1.27 to 1.55 mV, so the
+       fault is caught at tt, ss_cold and ff_hot.
    * - R5
      - A bit group one unit short is trimmed back, so dnl_trimmed catches it
        in only 13 to 24 % of five-sample runs.

@@ -42,6 +42,11 @@ X1 PLUS MINUS cdac_units64
 X2 PLUS MINUS cdac_units64
 .ends cdac_units128
 
+.subckt cdac_units6 PLUS MINUS
+X1 PLUS MINUS cdac_units4
+X2 PLUS MINUS cdac_units2
+.ends cdac_units6
+
 * trimmed bits carry 2^i - 1 units
 .subckt cdac_units3 PLUS MINUS
 X1 PLUS MINUS cdac_units2
@@ -82,9 +87,12 @@ X2 PLUS MINUS cdac_units127
 * The trim units put their MIM top plate on X, because X floats and the top
 * plate carries less parasitic than the Metal5 plate over the grounded plane.
 * The coupling units keep their top plate on TOP, so X sees their Metal5 plate.
+* Six always-on units bring code 8 to one unit against the parasitic of X,
+* about 4 units extracted. Code 8 at one unit leaves 7/(8 + 6) of a unit of
+* range above it, so two coupling units cannot also reach 0.6 unit.
 .subckt cdac_trim TOP X B TB3 TB2 TB1 TB0
 XCOUPLE TOP X cdac_units2
-XALWAYS X B cdac_units2
+XALWAYS X B cdac_units6
 XG8 X TB3 cdac_units8
 XG4 X TB2 cdac_units4
 XG2 X TB1 cdac_units2

@@ -5,9 +5,11 @@
 * sampling onto the top plate
 xsample VIN TOP TRACK TRACK_B VDD VSS sample_switch
 
-* array with its estimated wire loads; the dummy's plate sits at VSS
+* drawn array, the dummy's plate at VSS, and the estimated routes around it
 xdac TOP B8 B7 B6 B5 B4 B3 B2 B1 B0 VSS X3 X2 X1 X0
-+ TB15 TB14 TB13 TB12 TB11 TB10 TB9 TB8 TB7 TB6 TB5 TB4 TB3 TB2 TB1 TB0 VSS cdac_half_loaded
++ TB15 TB14 TB13 TB12 TB11 TB10 TB9 TB8 TB7 TB6 TB5 TB4 TB3 TB2 TB1 TB0 VSS cdac_half
+xroutes TOP B8 B7 B6 B5 B4 B3 B2 B1 B0 X3 X2 X1 X0
++ TB15 TB14 TB13 TB12 TB11 TB10 TB9 TB8 TB7 TB6 TB5 TB4 TB3 TB2 TB1 TB0 VSS array_routes
 
 * bottom-plate drivers
 xplate8 SW8 B8 VREF VSS plate_driver
