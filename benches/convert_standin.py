@@ -159,6 +159,8 @@ def write_run(folder, copies, kit, corner, options, args, overrides):
     stdcells, moved = stdcell_copy(kit, args.cells, copies)
 
     title = f"comet_sar stand-in, {LABEL[args.cells]}, {corner['name']}"
+    if args.analog_cells:
+        title += ", also in " + " ".join(args.analog_cells)
     lines = [title + (f", mismatch seed {args.seed}" if mismatch else "")]
     lines += model_lines(models, corner, mismatch)
     lines += [f".include {devices}", f".include {stdcells}",
@@ -169,6 +171,14 @@ def write_run(folder, copies, kit, corner, options, args, overrides):
         netlist = os.path.join(ROOT, "build", "xschem", f"{cell}.spice")
         if not os.path.exists(netlist):
             raise StandInError(f"{netlist} is missing; run make netlists")
+        if cell in args.analog_cells:
+            with open(netlist) as handle:
+                text = handle.read()
+            for device in DEVICES:
+                text = re.sub(rf"\b{device}\b", device + SUFFIX, text)
+            netlist = os.path.join(copies, f"{cell}_nogate.spice")
+            with open(netlist, "w") as handle:
+                handle.write(text)
         lines.append(f".include {netlist}")
     # the drawn array as signoff extracts it
     array = os.path.join(ROOT, "build", "extracted", "cdac_half.spice")
@@ -226,6 +236,8 @@ def main(argv):
     parser.add_argument("--conversions", type=int, default=8, choices=range(2, 9), metavar="2..8")
     parser.add_argument("--cells", choices=sorted(CELL_SETS), default="stdcells",
                         help="standard cells whose devices lose their gate-to-channel current")
+    parser.add_argument("--analog-cells", nargs="+", choices=CELLS, default=[], metavar="CELL",
+                        help="analog cells whose devices lose their gate-to-channel current too")
     parser.add_argument("--inputs", type=float, nargs=8, metavar="V",
                         help="differential inputs of the eight conversions, in order")
     parser.add_argument("--deck", default="benches/convert.sp")
@@ -260,7 +272,8 @@ def main(argv):
             finally:
                 shutil.rmtree(copies, ignore_errors=True)
             used = resource.getrusage(resource.RUSAGE_CHILDREN)
-            print(f"stand-in, {LABEL[args.cells]} ({len(moved)} cells, swigate = 0 in {count} cards), "
+            also = f" and in {', '.join(args.analog_cells)}" if args.analog_cells else ""
+            print(f"stand-in, {LABEL[args.cells]}{also} ({len(moved)} cells, swigate = 0 in {count} cards), "
                   f"{where}; run in {folder}, {(used.ru_utime + used.ru_stime) / 60:.1f} CPU minutes")
     except StandInError as problem:
         print(f"convert_standin: {problem}")

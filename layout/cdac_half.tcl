@@ -40,15 +40,15 @@ set cols 26
 set rows 20
 set spine 13
 set main_tracks 10
-set island_tracks 5
+set island_tracks 4
 
 set bus_x0 0.5
 set main_x0 21.0
-set main_y0 52.6
+set main_y0 42.7
 # Islands step by seven columns, so that each X contact lies under its
-# coupling pair and neighbouring islands share a ring bar.
+# coupling units and neighbouring islands share a ring bar.
 set island_left 13.54
-set island_y0 3.6
+set island_y0 4.1
 set island_step 18.55
 set ring_width 4.0
 
@@ -70,30 +70,36 @@ proc isl_pad {j} { global island_tracks; pad_y [isl_base $j] $island_tracks }
 proc isl_yc {j} { expr {[isl_pad $j] + 1.5} }
 
 # common-centroid placement
-# Corners hold plain VSS plates and row 0 holds the coupling units of the
-# trim islands, each pair as near its island's X contact as the array
-# allows. Point-symmetric pairs are dealt to the bits by largest remaining
-# share, then the odd units go to the leftover places.
+# Row 0 holds the coupling units of the trim islands, three over each
+# island's X contact, and every group has a plain unit on either side.
+# Point-symmetric pairs are dealt to the bits by largest remaining share,
+# then the odd units go to the leftover places.
 set coupling {}
-set free {}
-for {set c 1} {$c < $cols - 1} {incr c} { lappend free $c }
 for {set k 0} {$k < 4} {incr k} {
-    set target [isl_x $k 1]
-    set near [lsort -real -index 1 [lmap c $free {list $c [expr {abs([col_x $c] - $target)}]}]]
-    set pick [lsort -integer [list [lindex $near 0 0] [lindex $near 1 0]]]
-    lappend coupling $pick
-    set free [lmap c $free {if {$c in $pick} continue; set c}]
+    set c [expr {round(([isl_x $k 1] - $main_x0) / $pitch)}]
+    # the group of X3 moves in by one column, off the array edge
+    set c [expr {max($c, 2)}]
+    lappend coupling [list [expr {$c - 1}] $c [expr {$c + 1}]]
 }
 set taken [dict create]
-foreach corner [list {0 0} [list 0 [expr {$cols - 1}]] [list [expr {$rows - 1}] 0] [list [expr {$rows - 1}] [expr {$cols - 1}]]] {
-    dict set taken $corner SPARE
+foreach group $coupling k {0 1 2 3} {
+    foreach c $group { dict set taken [list 0 $c] "X[expr {3 - $k}]" }
 }
-foreach pair $coupling k {0 1 2 3} {
-    foreach c $pair { dict set taken [list 0 $c] "X[expr {3 - $k}]" }
+
+# side units
+# A unit beside a coupling group couples about 0.5 fF to that X and adds
+# about 0.03 unit to its own bit through it. These pairs are dealt first, so
+# that no X has a unit of its own bit beside it, which would act as an
+# always-on unit. The one C4 pair lifts the 32-unit reference on purpose.
+set side_nets {B7 B7 B6 B5 B5 B5 B6 B4}
+set side {}
+foreach group $coupling {
+    lappend side [list 0 [expr {[lindex $group 0] - 1}]] [list 0 [expr {[lindex $group end] + 1}]]
 }
 
 set need [dict create B8 255 B7 127 B6 63 B5 31 B4 16 B3 8 B2 4 B1 2 B0 1 BD 1]
 set pairs {}
+set spine_pairs {}
 set singles {}
 for {set r 0} {$r < $rows} {incr r} {
     for {set c 0} {$c < $cols} {incr c} {
@@ -102,12 +108,19 @@ for {set r 0} {$r < $rows} {incr r} {
         if {[dict exists $taken $here]} continue
         if {[dict exists $taken $mirror]} { lappend singles $here; continue }
         if {$r * $cols + $c > [lindex $mirror 0] * $cols + [lindex $mirror 1]} continue
+        if {$here in $side} continue
         set dy [expr {($r - ($rows - 1) / 2.0) * $main_pitch_y}]
         set dx [expr {($c - ($cols - 1) / 2.0) * $pitch}]
-        lappend pairs [list [expr {hypot($dx, $dy)}] $here $mirror]
+        set entry [list [expr {hypot($dx, $dy)}] $here $mirror]
+        if {$c == $spine || [lindex $mirror 1] == $spine} {
+            lappend spine_pairs $entry
+        } else {
+            lappend pairs $entry
+        }
     }
 }
 set pairs [lsort -real -index 0 $pairs]
+set spine_pairs [lsort -real -index 0 $spine_pairs]
 
 set odd {B8 B7 B6 B5 B0 BD}
 set dealt [dict create]
@@ -115,10 +128,32 @@ foreach net $main_nets {
     dict set dealt $net 0
     dict set want $net [expr {[dict get $need $net] / 2}]
 }
-# two leftover places make one more pair for C8
-foreach place [lrange $singles 0 1] { dict set taken $place B8 }
-dict incr dealt B8
-set singles [lrange $singles 2 end]
+
+# spine pairs
+# The TopMetal1 spine over column 13 adds about 0.2 fF to each unit under it
+# and 0.1 fF to those of columns 12 and 14, so a pair here carries about
+# 0.3 fF more than a plain pair, an eighth of a unit. These pairs are dealt
+# by fixed counts that keep every bit's share close to that of the 32-unit
+# reference (one pair, in C4).
+set spine_order {B4 B8 B7 B8 B6 B8 B7 B8 B8 B7 B6 B8 B7 B8 B8 B7 B6 B8 B7}
+foreach pair $spine_pairs net $spine_order {
+    dict incr dealt $net
+    dict set taken [lindex $pair 1] $net
+    dict set taken [lindex $pair 2] $net
+}
+
+foreach place $side net $side_nets {
+    dict incr dealt $net
+    dict set taken $place $net
+    dict set taken [list [expr {$rows - 1}] [expr {$cols - 1 - [lindex $place 1]}]] $net
+}
+
+# leftover places in the top row, three more pairs for the largest bits
+foreach place [lrange $singles 0 1] net {B8 B8} { dict set taken $place $net }
+foreach place [lrange $singles 2 3] net {B7 B7} { dict set taken $place $net }
+foreach place [lrange $singles 4 5] net {B6 B6} { dict set taken $place $net }
+foreach net {B8 B7 B6} { dict incr dealt $net }
+set singles [lrange $singles 6 end]
 foreach pair $pairs {
     set best ""
     set best_share -1
@@ -134,14 +169,30 @@ foreach pair $pairs {
 }
 foreach place $singles net $odd { dict set taken $place $net }
 
+# wiring balance
+# The spine and the array edges change a unit's wiring by up to 0.2 fF, and
+# the 32-unit reference magnifies any difference by eight for C8. These
+# exchanges of whole pairs, chosen from the extracted wiring of every place,
+# bring C8 to C5 back to 2^i at code 8.
+proc mirror {place} {
+    global rows cols
+    list [expr {$rows - 1 - [lindex $place 0]}] [expr {$cols - 1 - [lindex $place 1]}]
+}
+foreach {first second} {{1 5} {6 14} {7 16} {9 14} {7 0} {4 8} {5 23} {0 18} {1 16} {9 14}} {
+    set net [dict get $taken $first]
+    set other [dict get $taken $second]
+    foreach place [list $first [mirror $first]] { dict set taken $place $other }
+    foreach place [list $second [mirror $second]] { dict set taken $place $net }
+}
+
 # island placement, rows from the bottom
-# G8, G4, G2 and G1 are the binary trim groups, A the six always-on units
-# and XV the contact from the TopMetal1 sheet of X down to its route.
+# G8, G4, G2 and G1 are the binary trim groups and XV the contact from the
+# TopMetal1 sheet of X down to its route. There are no always-on units.
 set island_map {
-    {G4 G8} {A G2} {G8 A} {G8 G4} {A G8} {G1 G8} {G8 A} {G4 G8} {A G2} {G8 A} {G4 XV}
+    {G4 G8} {G8 G2} {G4 G8} {G8 G1} {G8 G4} {G2 G8} {G8 G4} {G8 XV}
 }
 set island_rows [llength $island_map]
-set island_roles {A G8 G4 G2 G1}
+set island_roles {G8 G4 G2 G1}
 
 # Metal4 shield plane
 set plane_right [expr {[col_x [expr {$cols - 1}]] + $dummy_pitch + $ring_width + 1.0}]
@@ -154,7 +205,7 @@ rect m4 0 $join_top $plane_right $top_edge
 # holes for every via stack
 for {set r 0} {$r < $rows} {incr r} {
     for {set c 0} {$c < $cols} {incr c} {
-        if {[dict get $taken [list $r $c]] ne "SPARE"} { hole [col_x $c] [row_pad $r] }
+        hole [col_x $c] [row_pad $r]
     }
 }
 for {set k 0} {$k < 4} {incr k} {
@@ -196,8 +247,6 @@ proc track {x y x_end} {
 for {set r 0} {$r < $rows} {incr r} {
     set pad [row_pad $r]
     set yc [row_yc $r]
-    set first 0
-    set last [expr {$cols - 1}]
     set reach [dict create]
     for {set c 0} {$c < $cols} {incr c} {
         set net [dict get $taken [list $r $c]]
@@ -206,17 +255,14 @@ for {set r 0} {$r < $rows} {incr r} {
         if {[string index $net 0] ne "X"} {
             rect m5 [expr {$x - 1.175}] [expr {$pad - 0.2}] [expr {$x + 1.175}] [expr {$yc + 3.7}]
         }
-        if {$net eq "SPARE"} {
-            if {$c == 0} { set first 1 } else { set last [expr {$cols - 2}] }
-            around via4 $x $pad 0.1
-        } elseif {[string index $net 0] eq "X"} {
+        if {[string index $net 0] eq "X"} {
             unit $x $yc $pad ""
         } else {
             unit $x $yc $pad [track_y [row_base $r] [lsearch $main_nets $net]]
             dict set reach $net $x
         }
     }
-    rect m6 [expr {[col_x $first] - 0.575}] [expr {$yc - 0.82}] [expr {[col_x $last] + 0.575}] [expr {$yc + 0.82}]
+    rect m6 [expr {[col_x 0] - 0.575}] [expr {$yc - 0.82}] [expr {[col_x [expr {$cols - 1}]] + 0.575}] [expr {$yc + 0.82}]
 
     # tracks end at the last unit of their net, to keep plate-to-plate coupling low
     dict for {net x} $reach {
@@ -237,10 +283,11 @@ pin TOP m6 $spine_x [expr {$top_edge - 0.5}]
 # ring take the trim nets down to the bottom edge.
 set sheet_gap 5.5
 set wide 4.0
+set ballast 0.4
 for {set k 0} {$k < 4} {incr k} {
     set bit [expr {8 - $k}]
     set low [expr {15 - 4 * $k}]
-    set role_net [dict create A B$bit G8 TB$low G4 TB[expr {$low - 1}] G2 TB[expr {$low - 2}] G1 TB[expr {$low - 3}]]
+    set role_net [dict create G8 TB$low G4 TB[expr {$low - 1}] G2 TB[expr {$low - 2}] G1 TB[expr {$low - 3}]]
     set left [isl_x $k 0]
     set right [isl_x $k 1]
     set top_row [expr {$island_rows - 1}]
@@ -281,7 +328,6 @@ for {set k 0} {$k < 4} {incr k} {
         foreach role [lindex $island_map $j] c {0 1} {
             set x [isl_x $k $c]
             if {$role eq "XV"} continue
-            set net [dict get $role_net $role]
             unit $x $yc $pad [track_y [isl_base $j] [lsearch $island_roles $role]]
             rect m5 [expr {$x - 1.175 - $wide * ($c == 0)}] [expr {$pad - 0.2 - $wide * ($j == 0)}] \
                 [expr {$x + 1.175 + $wide * ($c == 1)}] [expr {$yc + 1.175 + $wide * ($j == $top_row)}]
@@ -294,20 +340,11 @@ for {set k 0} {$k < 4} {incr k} {
     }
     rect m6 {*}$sheet
 
-    # local buses, the always-on one joined to its bit's bus at the bottom
+    # local buses
     foreach role $island_roles {
-        set net [dict get $role_net $role]
         set x [expr {$left - 3.0 - 0.5 * [lsearch $island_roles $role]}]
-        if {$role eq "A"} {
-            set y [expr {0.9 + 0.5 * $k}]
-            rect m2 [expr {$x - 0.1}] [expr {$y - 0.2}] [expr {$x + 0.1}] [expr {$bus_top($x) + 0.2}]
-            rect m3 [expr {[bus_x $net] - 0.25}] [expr {$y - 0.1}] [expr {$x + 0.25}] [expr {$y + 0.1}]
-            around via2 $x $y 0.1
-            around via2 [bus_x $net] $y 0.1
-        } else {
-            rect m2 [expr {$x - 0.1}] 0 [expr {$x + 0.1}] [expr {$bus_top($x) + 0.2}]
-            pin $net m2 $x 0.3
-        }
+        rect m2 [expr {$x - 0.1}] 0 [expr {$x + 0.1}] [expr {$bus_top($x) + 0.2}]
+        pin [dict get $role_net $role] m2 $x 0.3
     }
 
     # node X: sheet down to Metal2 at the top row
@@ -318,18 +355,25 @@ for {set k 0} {$k < 4} {incr k} {
     rect m5 [expr {$right - 0.31}] [expr {$pad - 0.2}] [expr {$right + 0.31}] [expr {$yc + 0.31}]
     around via5 $right $yc 0.31
 
-    # straight route up to the coupling pair in row 0 of the array
+    # straight route up to the coupling units in row 0 of the array
     # The X pin is a label on this route in the gap between the island ring
     # and the array ring, where trim_reset connects. A stub out to the side
     # of the island cost X about 1.4 fF.
-    lassign [lindex $coupling $k] c1 c2
+    set c1 [lindex $coupling $k 0]
+    set c3 [lindex $coupling $k end]
     set row_pad0 [row_pad 0]
-    set near [expr {abs([col_x $c1] - $right) < abs([col_x $c2] - $right) ? [col_x $c1] : [col_x $c2]}]
-    if {abs($near - $right) > 0.01} { error "island $k is not under its coupling pair" }
-    rect m3 [expr {[col_x $c1] - 0.1}] [expr {$row_pad0 - 0.1}] [expr {[col_x $c2] + 0.1}] [expr {$row_pad0 + 0.1}]
-    around via2 $right $row_pad0 0.1
+    if {$right < [col_x $c1] - 0.01 || $right > [col_x $c3] + 0.01} { error "island $k is not under its coupling units" }
+    # The join runs on Metal2. On Metal3 it ran 0.4 um under the C8 track of
+    # row 1 and doubled the coupling of every X to C8.
+    foreach c [lindex $coupling $k] { around via2 [col_x $c] $row_pad0 0.1 }
+    rect m2 [expr {[col_x $c1] - 0.2}] [expr {$row_pad0 - 0.1}] [expr {[col_x $c3] + 0.2}] [expr {$row_pad0 + 0.1}]
     rect m2 [expr {$right - 0.1}] [expr {$pad - 0.2}] [expr {$right + 0.1}] [expr {$row_pad0 + 0.2}]
     pin X[expr {3 - $k}] m2 $right [expr {($y2 + [row_yc -1] + 0.82 - $ring_width) / 2}]
+
+    # ballast
+    # The Metal3 strip along the route adds about 2 fF to X, which brings code
+    # 8 from about 1.04 to 1.00 unit.
+    rect m3 [expr {$right - $ballast / 2}] [expr {$pad - 0.2}] [expr {$right + $ballast / 2}] [expr {$main_y0 - 0.3}]
 }
 
 # dummy ring

@@ -42,11 +42,6 @@ X1 PLUS MINUS cdac_units64
 X2 PLUS MINUS cdac_units64
 .ends cdac_units128
 
-.subckt cdac_units6 PLUS MINUS
-X1 PLUS MINUS cdac_units4
-X2 PLUS MINUS cdac_units2
-.ends cdac_units6
-
 * trimmed bits carry 2^i - 1 units
 .subckt cdac_units3 PLUS MINUS
 X1 PLUS MINUS cdac_units2
@@ -87,12 +82,13 @@ X2 PLUS MINUS cdac_units127
 * The trim units put their MIM top plate on X, because X floats and the top
 * plate carries less parasitic than the Metal5 plate over the grounded plane.
 * The coupling units keep their top plate on TOP, so X sees their Metal5 plate.
-* Six always-on units bring code 8 to one unit against the parasitic of X,
-* about 4 units extracted. Code 8 at one unit leaves 7/(8 + 6) of a unit of
-* range above it, so two coupling units cannot also reach 0.6 unit.
-.subckt cdac_trim TOP X B TB3 TB2 TB1 TB0
-XCOUPLE TOP X cdac_units2
-XALWAYS X B cdac_units6
+* Three coupling units and no always-on unit give one unit at code 8 against
+* the parasitic of X (about 12.5 fF extracted, part of it a ballast on the
+* route) and close to one unit of range either side. With two coupling units
+* one unit at code 8 leaves 7/(8 + a) of a unit above it, short of the 0.6
+* unit needed.
+.subckt cdac_trim TOP X TB3 TB2 TB1 TB0
+XCOUPLE TOP X cdac_units3
 XG8 X TB3 cdac_units8
 XG4 X TB2 cdac_units4
 XG2 X TB1 cdac_units2
@@ -109,10 +105,10 @@ XC8 TOP B8 cdac_units255
 XC7 TOP B7 cdac_units127
 XC6 TOP B6 cdac_units63
 XC5 TOP B5 cdac_units31
-XT8 TOP X3 B8 TB15 TB14 TB13 TB12 cdac_trim
-XT7 TOP X2 B7 TB11 TB10 TB9 TB8 cdac_trim
-XT6 TOP X1 B6 TB7 TB6 TB5 TB4 cdac_trim
-XT5 TOP X0 B5 TB3 TB2 TB1 TB0 cdac_trim
+XT8 TOP X3 TB15 TB14 TB13 TB12 cdac_trim
+XT7 TOP X2 TB11 TB10 TB9 TB8 cdac_trim
+XT6 TOP X1 TB7 TB6 TB5 TB4 cdac_trim
+XT5 TOP X0 TB3 TB2 TB1 TB0 cdac_trim
 
 * plain bits
 XC4 TOP B4 cdac_units16
