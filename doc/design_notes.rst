@@ -130,11 +130,11 @@ Corner crossings
 named in the architecture and writes ``build/crossings/crossings.md``. Its
 corners are kept in a configuration of their own outside the sign-off folder
 (``benches/crossings.toml``), with the cells and decks of the converter's
-configuration, which the script checks. Every block meets its row or target
-at every crossing. The array figures are on the wire-load estimates, because
-the run was made before the array was drawn.
+configuration, which the script checks. Every block meets its row at every
+crossing. The array runs on the extracted cdac_half with three-unit trim
+coupling.
 
-.. list-table:: ``make crossings``
+.. list-table:: ``make crossings`` (trim_weight: worst whole-bit error at codes 0, 8 and 15 over C8 to C5)
    :header-rows: 1
 
    * - Crossing
@@ -145,94 +145,202 @@ the run was made before the array was drawn.
    * - ss, 1.08 V, 85 C, wcs
      - 0.00005
      - 6.72 / 11.31
-     - 4.90
-     - -0.80 / -0.005 / +0.69
+     - 3.01
+     - -0.97 / +0.04 / +0.86
    * - ff, 1.08 V, 85 C, bcs
      - 0
      - 4.44 / 6.43
-     - 4.82
-     - -0.80 / -0.003 / +0.69
+     - 3.49
+     - -0.95 / -0.07 / +0.77
    * - ff, 1.32 V, -20 C, bcs
      - 0
      - 2.89 / 3.90
-     - 4.82
-     - -0.80 / -0.004 / +0.69
+     - 3.49
+     - -0.95 / -0.07 / +0.77
    * - ss, 1.08 V, -20 C, bcs
      - 0.012
      - 6.17 / 13.77
-     - 4.82
-     - -0.80 / -0.004 / +0.69
+     - 3.49
+     - -0.95 / -0.07 / +0.77
    * - ff, 1.32 V, 85 C, wcs
      - 0.00005
      - 3.12 / 3.91
-     - 4.90
-     - -0.80 / -0.004 / +0.69
+     - 3.01
+     - -0.96 / +0.04 / +0.86
+
+The script holds the whole-bit error at code 8 to the 0.05 LSB asked of the
+trim weight, and with bcs passives it misses by 0.02 LSB at every crossing.
+That error is the main array's own wiring on C5 and C7 (the trim weight
+itself is within 0.05 unit), and the trim absorbs it in steps of 0.13 unit,
+so the miss stays in the table and no block was changed for it. The range of
+at least 0.6 LSB each way holds everywhere.
 
 All crossings together take under 8 CPU minutes.
 
-Capacitor array on estimates
-----------------------------
+Time step at the comparator's decisions
+---------------------------------------
 
-Until cdac_half is drawn, the wire loads come from the estimate in the
-loaded wrapper of the array: 56 fF on the top plate (5 % of the array), about
-one unit on each trim node, and 0.8 fF per unit on the bottom plates.
+The convert bench let ngspice choose steps of up to 10 ns, and around a
+decision it took 0.3 to 0.6 ns. The comparator's latch regenerates with a
+time constant of a few tens of ps, and Gear integration at such steps damps
+that mode. For residues below about 1 mV at tt and 2.6 mV at ff_hot the latch
+then settled on its symmetric point (0.60 V on both latch nodes at ff_hot,
+where the latch inverter has a gain of -15), both SR inputs stayed asserted
+for the whole high phase, and the decision was left to a race at the falling
+edge. Reading each decision of the stand-in runs against the top plates 2 ns
+before its clock edge found 9 wrong decisions at ff_hot (largest residue
+2.6 mV, 1.4 LSB) and 7 at tt (0.77 mV). This caused the alternating
+residuals at ff_hot, and its sensitivity to the logic's load moved the first
+conversion by 4 codes between the two stand-ins. The convert and power-up
+benches now add time points every 100 ps from 0.5 to 7.5 ns after each
+rising clock edge.
 
-.. list-table:: array benches on the schematic with estimated wire loads
+.. list-table:: ``python3 benches/convert_standin.py --corner ff_hot`` (schematic with estimated loads, before the array was drawn)
+   :header-rows: 1
+
+   * - Time step
+     - Wrong decisions
+     - fit_error_lsb
+     - CPU minutes
+   * - as chosen by ngspice
+     - 9
+     - 2.36
+     - 23
+   * - with the time grid
+     - 0
+     - 0.83
+     - 33
+
+``decision_step`` runs the comparator alone at a common mode of 0.035 V with
+inputs of 0.25 to 2 mV. With the convert bench's steps 6 of its 8 decisions
+at ff_hot stay undecided and both 2 mV decisions come out inverted. With the
+grid every decision is right at tt, ss_cold and ff_hot, as with a 10 ps
+largest step. A window that ends at 4.5 ns is too short at tt and ss_cold.
+The other candidates for the ff_hot fit were each ruled out by a run: inputs
+in ascending order gave 2.32 LSB against 2.36, and the drift below does not
+reach 1 LSB. The decision row is not affected, because the compare bench
+already steps at 0.05 ns.
+
+Top-plate and trim-node drift
+   ``hold_droop`` holds both halves through eight conversion frames in the
+   convert bench's order, switching the bottom plates as the tt codes ask.
+   At ff_hot the differential drift over a whole frame is at most 0.54 LSB,
+   and it is 0.04 LSB at tt and 0.01 LSB at ss_cold. The differential part
+   comes from the sample switches, since it stays the same with the
+   comparator clock held off, and about 85 % of it has built up by the last
+   decision. It is above the 0.3 LSB that the error budget books at ff_hot.
+   A longer sample-switch NMOS, checked again for settling at ss_cold, is
+   the place to start and has not been tried. The comparator's gate current
+   adds about 1 mV of the 3 mV common rise, which cancels. The trim nodes
+   end each frame about 6 mV above VREF at ff_hot, equal in both halves to
+   within 0.2 mV, most likely from trim_reset's gate current. This is about
+   0.03 mV at the top plate and is cleared by the next track phase.
+
+Drawn capacitor array
+---------------------
+
+``layout/cdac_half.tcl`` draws one half in Magic and ``layout/cdac_xtalk.tcl``
+places it beside the aggressor line. ``make layout`` writes both GDS files.
+The main array is a grid of 26 by 20 places at 2.65 um by 5.7 um. Each row
+carries its own TopMetal1 strap over the MIM top plates, and one spine in
+column 13 joins the straps and leaves the ring through its single TopMetal1
+gap as TOP. The bits are dealt to point-symmetric pairs of places, so every
+bit is common-centroid about the array centre. Every Metal5 bottom plate
+drops through a 1 um hole in the continuous Metal4 plane to a Metal3 track of
+its row, and each track ends at the last unit of its net. The plates reach to
+0.3 um short of the next row, so the fringe of the straps ends on the units'
+own plates and not on the plane. A ring of dummy units with both plates on
+VSS, a 4 um TopMetal1 band and a Metal5 bar surround the array, and nothing
+is drawn on TopMetal2 over it. In cdac_half the ring is a VSS piece of its
+own, which the level above ties to the plane. In cdac_xtalk that tie is one
+Via4 beside row 0.
+
+Trim islands
+   Each of C8 to C5 couples to its trim node X through three units whose
+   top plates are on TOP, in row 0 of the array over the island's X contact.
+   X carries the binary groups of 8, 4, 2 and 1 units on an island of its own
+   below the array, under one TopMetal1 sheet and ringed by VSS on Metal5 and
+   TopMetal1. There is no always-on unit. Code k adds w(k) = 3k/(18 + p) of
+   a unit, where p is the capacitance of X to everything but its own units.
+   The extracted p is about 12.5 fF (5.7 units), of which about 2 fF is a
+   Metal3 strip on the route from the island, sized so that code 8 gives
+   one unit. A half holds 520 units on the top plate (512 units of weight,
+   the dummy unit and 12 coupling units) and 60 units on trim nodes. The X
+   pin lies on the Metal2 route between the island ring and the array ring,
+   where trim_reset connects.
+
+   The units beside each coupling group belong to other trimmed bits,
+   because a unit of X's own bit there would act as an always-on unit. The
+   TopMetal1 spine adds about 0.3 fF to each pair of places it crosses, so
+   those pairs are dealt by fixed counts, and five exchanges of whole pairs,
+   chosen from the extracted wiring of every place, keep C8 to C5 within
+   0.1 unit of 2^i at code 8. These exchanges and the strip width are fitted
+   to the present wiring and must be redone after any change to it.
+
+.. list-table:: extracted array (``signoff extract signoff/cdac_half.toml cdac_half``, ``signoff run`` of both analog configurations)
    :header-rows: 1
 
    * - Figure
      - tt
      - ss_cold
      - ff_hot
+   * - Top-plate parasitic to VSS, ring and substrate
+     - 38.2 fF (3.4 % of the array)
+     -
+     -
    * - ``array_gain.gain_error_pct`` (row limit 10)
-     - 4.86
-     - 4.90
-     - 4.82
+     - 3.48
+     -
+     -
    * - ``array_xtalk.top_plate_mv`` (row limit 0.2)
-     - 0.094
-     - 0.090
-     - 0.095
+     - 0.00027
+     -
+     -
+   * - the same with the ring's VSS tie removed (planted fault)
+     - 1.68
+     -
+     -
 
-array_gain ties every trim bit high, so that every trim plate steps with its
-bit and an ideal array gives exactly zero. At code 8 it reads about 0.5 %
-more, because the groups of 4, 2 and 1 units then stay at VREF.
+The extraction finds no coupling from the aggressor line to TOP, so the
+clean crosstalk figure is the residue of the solver. Without the ring's tie
+the line reaches the top plate through the ring and the figure fails the row
+by a factor of about 8. DRC finds no error in either cell and LVS matches
+520 + 60 units and the dummy ring.
 
-The crosstalk figure scales almost linearly with the one coupling capacitance
-that the estimate cannot pin down, the 0.05 fF from the aggressor to the
-nearest top-plate strap behind the ring. At 0.15 fF the row would fail. The
-drawn array decides it.
+Bottom-plate loads of the drawn array are far above the first estimate of
+0.8 fF per unit. B8 carries 1270 fF besides the top plate, of which 577 fF
+is to ground and the rest to neighbouring plates and tracks (465 fF between
+B7 and B8 alone). The VREF part of the power grew from 0.23 to about 0.92 uW
+on the stand-in, and the largest bit still settles within the frame, as the
+codes of the stand-in runs show.
 
-Trim weight, first look
------------------------
-
-``signoff sim trim_weight`` steps each of C8 to C5 alone at trim codes 0, 8
-and 15 against a 32-unit reference step, on the schematic with the estimated
-parasitic of about one unit on each trim node.
-
-.. list-table:: weight error against 2^i units, in LSB
+.. list-table:: ``signoff sim signoff/comet_sar.toml trim_weight --corner CORNER``, error against 2^i in LSB at codes 0, 8 and 15
    :header-rows: 1
 
-   * - Code
+   * - Bit
      - tt
      - ss_cold
      - ff_hot
-   * - 0
-     - -0.80
-     - -0.80
-     - -0.80
-   * - 8
-     - 0.00
-     - -0.005
-     - -0.004
-   * - 15
-     - +0.69 to +0.70
-     - +0.69
-     - +0.69
+   * - C8
+     - -0.96 / +0.03 / +0.89
+     - k8 +0.04
+     - k8 +0.02
+   * - C7
+     - -1.03 / -0.04 / +0.82
+     - k8 -0.02
+     - k8 -0.06
+   * - C6
+     - -1.00 / -0.01 / +0.85
+     - k8 +0.01
+     - k8 -0.03
+   * - C5
+     - -1.03 / -0.05 / +0.82
+     - k8 -0.02
+     - k8 -0.07
 
-At tt C8 weighs 255.20, 256.00 and 256.70 units at codes 0, 8 and 15. Code 8
-gives one unit within 0.005 LSB and the range covers -0.80 to +0.69 LSB, as
-planned for a = 2 and p near one unit. The review asks for this bench on the
-extracted array at every corner, which waits for the layout.
+The trim weight at code 8 is 0.97 to 1.03 unit on every node at every corner,
+and the range around code 8 is +0.84 to +0.88 and -0.96 to -1.01 unit, so
+the largest bit's 3-sigma mismatch of 0.6 unit is covered both ways.
 
 The model's parameters
 ----------------------
@@ -441,6 +549,37 @@ Comparator tail
    (see the comparator tail length above). 1u/2u gives about 10 % less
    input noise than 1u/1u and decides in 13.8 ns at ss_cold, and the fault
    takes 48.4 ns.
+
+Trim coupling of the drawn array
+   The plan coupled each trim node through two units with a = 2 always-on
+   units, for p near one unit. The first drawn islands had p of 4.4 to 5.5
+   units (the route from the coupling pair in row 0, the fringe of the
+   island's TopMetal1 sheet to its ring, the X pin stub), and code 8 gave
+   only 0.77 to 0.82 unit. With two coupling units and code 8 at one unit,
+   the step above code 8 is 7/(8 + a) of a unit whatever p is, so a range of
+   0.6 unit needs a of 3 or less and p below about 3.7 fF, while the
+   coupling pair alone carries about 3.5 fF. Six always-on units held code 8
+   at 0.96 to 1.01 unit but left a range of only +0.49 unit. The design now
+   couples through three units with no always-on unit (trim islands above),
+   which meets both targets. This changes the plan's trim formula and unit
+   counts (520 units on the top plate, 60 on trim nodes).
+
+Trim-weight bench settling
+   trim_weight first read the level after the edge at 200 ns. A C7 step
+   pulls the held C8 plate down by about 150 mV through the top plate, and
+   its driver was still 1.6 mV short then, which made C7 read 0.4 unit high
+   at tt and 2.3 units at ss_cold. The level is now read at 300 ns.
+
+Array DRC and wiring
+   The first bottom-plate routing used 0.3 um wires on a 0.5 um pitch
+   (M2.b, M3.b) and jogs that ended 0.2 um from the next row's jog; wires
+   are now 0.2 um with 0.2 um vias, and jogs end 0.15 um past their via.
+   Full-length tracks in every row put 265 fF between neighbouring bit nets,
+   so each track now ends at the last unit of its net. The strap fringe
+   reaching the plane between rows gave 90 fF (8 %) of top-plate parasitic
+   until the plates were extended to 0.3 um short of the next row (37 fF).
+   A join between coupling units on Metal3 ran 0.4 um under the next row's
+   C8 track and doubled X3's coupling to C8, so it runs on Metal2.
 
 Time step of the whole-converter run
    ``.tran 1n`` also caps the largest time step at 1 ns in ngspice, so the

@@ -101,13 +101,14 @@ unless a row says otherwise.
        not be driven before VDD is up.
      - power_up bench, outside CI: VREF first, VDD ramped after, both supply
        currents and the first conversion after RST_N.
-     - Run at tt, outside CI (``signoff sim signoff/comet_sar.toml power_up
-       --corner tt``). With VREF at 1.0 V and VDD still at 0 V the VREF
-       current averages 0.13 uA (1.5 to 3 us), so no junction is forward
-       biased. While VDD ramps VREF peaks at 5.9 uA and VDD at 2.2 mA. The
-       run then stops with "timestep too small" at 10.6 us, before the first
-       conversion after RST_N ends (the convergence stop of the design
-       notes), so that part is still open.
+     - On the kit's cards (``signoff sim signoff/comet_sar.toml power_up
+       --corner tt``) the run stopped at 10.6 us with the convergence fault.
+       On the stand-in (``python3 benches/convert_standin.py --deck
+       benches/power_up.sp``, tt) it ran through. With VREF at 1.0 V and VDD
+       still at 0 V the VREF current averages 0.13 uA, so no junction is
+       forward biased. While VDD ramps VREF peaks at 5.9 uA and VDD at
+       2.24 mA. The first conversion after RST_N (+0.3 V) is valid at
+       12.5 us with code 675.
    * - R8
      - Half an LSB at the input is 0.98 mV, but the comparator sees about
        0.88 mV after top-plate attenuation, so a bench at 0.98 mV is too
@@ -129,6 +130,107 @@ unless a row says otherwise.
        array, stepping each bit and each trim group alone, and the model
        behind dnl_trimmed takes those weights with unit mismatch added.
      - Front-end bench on the extracted cdac_half, feeding dnl_trimmed.
-     - Not yet run. The array is not drawn and the model is not built. The
-       rule stands in the description of the model in the design notes, and
-       the case is on the pending list.
+     - Not yet run. The array is drawn and extracted, but the front-end
+       bench and the model are not built. The rule stands in the description
+       of the model in the design notes, and the case is on the pending list.
+
+The first whole converter was reviewed again after it ran, and the findings
+R9 to R17 were added.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 24 17 18
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+     - Result
+   * - R9
+     - On the kit's cards the whole-converter transient stops with "timestep
+       too small", so power and dc_inputs have no figure from signoff. The
+       first stand-in turned gate current off on every device, also on the
+       sample switches and comparator inputs whose leakage acts on the held
+       top plates.
+     - high
+     - The 'tool:' reason names the narrowed cause, and a logic-alone
+       reproducer is kept. The stand-in keeps the kit's full cards
+       everywhere but inside the standard cells.
+     - ``make repro-nan``; ``make standin-all`` against the first stand-in.
+     - The reproducer stopped at 16.5 us of 40.8 us at ss_cold. The new
+       stand-in moved single codes by at most 3 and the fit from 0.93 to
+       0.92 LSB at tt and from 2.21 to 2.36 LSB at ff_hot (schematic).
+       With gate current off in the flip-flop cells alone the deck stopped
+       at 40.6 us at ss_cold, so every standard cell is on the copy. On the
+       extracted array the tt run with mismatch seed 2 stopped at 8.96 us
+       even so (design notes).
+   * - R10
+     - CI printed a stand-in line for the every-corner row dc_inputs as met
+       from a run at tt alone.
+     - medium
+     - Every stand-in line names its corner and sample and the corners of
+       the row, and ends "not a sign-off". The CI smoke run judges no row.
+     - The CI log.
+     - The stand-in prints no "met" at all. See the last CI run in the
+       design notes.
+   * - R11
+     - At ff_hot the eight-input fit error was 2.21 LSB, with residuals
+       alternating in sign between neighbouring inputs.
+     - medium
+     - See the design notes on the ff_hot fit.
+     - Stand-in at ff_hot and the hold bench.
+     - R11_RESULT
+   * - R12
+     - The comparator tail was lengthened after the planted fault was not
+       caught, which risks a design bent to its fault.
+     - medium
+     - The tail is chosen on noise, decision time and energy.
+     - ``compare_noise`` at every corner and ``compare`` at ss_cold for
+       1u/1u and 1u/2u.
+     - 1u/2u is kept: 225 against 249 uV of estimated input noise at tt and
+       0.05 V common mode, 13.8 against 8.4 ns at ss_cold, 228 against
+       204 fJ per decision. The tail fault decides in 48.4 ns at ss_cold
+       and is caught.
+   * - R13
+     - A whole-converter run costs 22 to 24 CPU minutes, so the CI plan did
+       not hold, and a loaded machine could pass the bench time-out.
+     - high
+     - convert has a 45-minute time-out, the eight-input stand-in is a make
+       target, and CI runs a two-conversion stand-in.
+     - CPU time of every bench from the last CI run.
+     - R13_RESULT
+   * - R14
+     - The agreement row could get no figure, because a deck's post script
+       has no corner header and benches share no results.
+     - high
+     - convert becomes a command bench that runs the deck, the front-end
+       bench and the model.
+     - agreement at the three corners.
+     - Not yet run. The model is not built, and agreement is on the pending
+       list.
+   * - R15
+     - The trim_reset fault patches comet_sar_half, which a front-end bench
+       built on cdac_half would never read.
+     - high
+     - The front-end bench instantiates comet_sar_half.
+     - The fault fails dnl_trimmed in all 15 model runs.
+     - Not yet run. The front-end bench and the model are not built.
+   * - R16
+     - The analog configurations of the drawn cells had no locked limits.
+     - medium
+     - ``cdac_half.limits.toml`` and ``cdac_xtalk.limits.toml`` are locked
+       and included.
+     - signoff's lock check.
+     - Both configurations include their locked copies, and the lock check
+       passes in ``signoff run`` of each.
+   * - R17
+     - dc_inputs_tt had no figure from any run, since the stand-in ran
+       nominal devices only.
+     - medium
+     - The stand-in also runs with the kit's mismatch models at the lock's
+       three seeds.
+     - ``make standin-all``.
+     - On the schematic with estimated loads 0.98, 1.23 and 1.04 LSB for
+       seeds 1 to 3. On the extracted array 1.14 and 1.08 LSB for seeds 1
+       and 3, and seed 2 stopped (R9).
