@@ -277,34 +277,34 @@ Trim islands
    0.1 unit of 2^i at code 8. These exchanges and the strip width are fitted
    to the present wiring and must be redone after any change to it.
 
-.. list-table:: extracted array (``signoff extract signoff/cdac_half.toml cdac_half``, ``signoff run`` of both analog configurations)
+.. list-table:: extracted array (``signoff run signoff/cdac_half.toml`` and ``signoff/cdac_xtalk.toml`` in the last CI run)
    :header-rows: 1
 
    * - Figure
      - tt
      - ss_cold
      - ff_hot
-   * - Top-plate parasitic to VSS, ring and substrate
-     - 38.2 fF (3.4 % of the array)
-     -
-     -
    * - ``array_gain.gain_error_pct`` (row limit 10)
+     - 3.23
+     - 3.01
      - 3.48
-     -
-     -
    * - ``array_xtalk.top_plate_mv`` (row limit 0.2)
      - 0.00027
-     -
-     -
+     - 0.00027
+     - 0.00014
    * - the same with the ring's VSS tie removed (planted fault)
-     - 1.68
+     - 1.41 to 1.68 over the three corners
      -
      -
 
+The top plate carries 38.2 fF of parasitic to VSS, the ring and the
+substrate (3.4 % of the array), read from ``signoff extract
+signoff/cdac_half.toml cdac_half``. cdac_half covers 16036 um2 and
+cdac_xtalk 16312 um2.
 The extraction finds no coupling from the aggressor line to TOP, so the
 clean crosstalk figure is the residue of the solver. Without the ring's tie
 the line reaches the top plate through the ring and the figure fails the row
-by a factor of about 8. DRC finds no error in either cell and LVS matches
+by a factor of 7 to 8. DRC finds no error in either cell and LVS matches
 520 + 60 units and the dummy ring.
 
 Bottom-plate loads of the drawn array are far above the first estimate of
@@ -368,7 +368,7 @@ mismatch sample loads the kit's mismatch sections with the same seed that
 signoff would give it. Every figure it prints names the corner and sample it
 ran and is called a stand-in figure, never a met row.
 
-.. list-table:: ``make standin-all`` (schematic, estimated wire loads; one run each)
+.. list-table:: ``make standin-all`` (extracted array, time grid at the decisions; one run each)
    :header-rows: 1
 
    * - Input (V)
@@ -379,84 +379,94 @@ ran and is called a stand-in figure, never a met row.
      - tt seed 2
      - tt seed 3
    * - -0.7
-     - 128
-     - 130
-     - 127
-     - 129
-     - 129
-     - 130
+     - 134
+     - 135
+     - 133
+     - 135
+     - 132
+     - 135
    * - -0.5
-     - 239
-     - 238
-     - 239
+     - 242
+     - 243
+     - 241
+     - 243
      - 240
-     - 239
-     - 238
+     - 243
    * - -0.3
-     - 348
-     - 348
+     - 350
+     - 350
      - 349
+     - 351
      - 348
-     - 349
-     - 349
+     - 352
    * - -0.1
+     - 458
+     - 458
+     - 458
+     - 459
      - 456
-     - 457
-     - 455
-     - 458
-     - 457
-     - 458
+     - 459
    * - +0.1
-     - 567
+     - 565
+     - 565
      - 566
-     - 568
-     - 568
-     - 568
+     - 567
+     - 563
      - 567
    * - +0.3
+     - 673
+     - 673
+     - 674
      - 675
+     - 671
      - 675
-     - 677
-     - 676
-     - 675
-     - 676
    * - +0.5
-     - 785
-     - 785
-     - 786
-     - 785
-     - 785
-     - 785
+     - 781
+     - 780
+     - 782
+     - 783
+     - 779
+     - 783
    * - +0.7
-     - 895
-     - 893
-     - 897
-     - 895
-     - 895
-     - 895
+     - 889
+     - 888
+     - 890
+     - 890
+     - 887
+     - 891
    * - fit_error_lsb (row limit 2 at tt, 3 at every corner)
-     - 0.92
-     - 0.70
-     - 2.36
-     - 0.98
-     - 1.23
-     - 1.04
+     - 0.40
+     - 0.31
+     - 0.46
+     - 0.58
+     - 0.40
+     - 0.82
    * - power_uw (limit 20, stretch 8)
-     - 3.11
-     - 2.30
-     - 6.28
-     - 3.10
-     - 3.38
-     - 3.12
+     - 3.79
+     - 2.95
+     - 6.93
+     - 3.74
+     - 3.78
+     - 3.77
 
-The slope is about 547 codes/V, 7 % above the ideal 512 codes/V, which is the
+The slope is about 539 codes/V, 5 % above the ideal 512 codes/V, which is the
 top-plate attenuation by the array parasitic, the comparator input and the
-switch junctions. Power at tt is 3.1 uW (2.88 uW from VDD, 0.23 uW from
-VREF) against the 5.0 uW budget. At ff_hot the VDD part doubles to 6.1 uW,
-which is leakage of the logic at 85 C and has not been broken down further.
-The three mismatch samples at tt are the only figures for dc_inputs_tt until
-the kit's cards run through. Each run took about 23 CPU minutes (six side by
-side on the 8-core machine, 24 minutes of wall time).
+switch junctions. Power at tt is 3.79 uW (2.90 uW from VDD, 0.89 uW from
+VREF) against the 5.0 uW budget. The VREF part grew from 0.23 uW on the
+wire-load estimates to 0.89 uW with the drawn array's bottom-plate loads. At
+ff_hot the VDD part doubles to 6.0 uW, which has not been broken down. The
+three mismatch samples at tt are the only figures for dc_inputs_tt until the
+kit's cards run through. Each run took 29 to 31 CPU minutes (six side by
+side on the 8-core machine, with other work running).
+
+Earlier runs
+   Before the time grid (below) and on the wire-load estimates, the same
+   target gave fit errors of 0.92, 0.70 and 2.36 LSB at tt, ss_cold and
+   ff_hot, 0.98, 1.23 and 1.04 LSB for seeds 1 to 3, and 3.11 uW at tt. On
+   the first drawn array, still without the grid and with two-unit trim
+   coupling, tt and ff_hot gave 1.24 and 1.75 LSB, seeds 1 and 3 gave 1.14
+   and 1.08 LSB, and seed 2 stopped with "timestep too small" at 8.96 us.
+   On the final array with the grid that seed ran through.
 
 What the stand-in choice moves
    The earlier stand-in switched gate current off on every device, including
@@ -472,18 +482,21 @@ What the stand-in choice moves
 Which cells lose gate current
    The convergence stop needs the gate-to-channel current of the flip-flop
    cells, so the smallest copy would touch those cells alone
-   (``--cells flipflops``). With that copy the whole deck ran through at tt
-   and ff_hot but stopped at 40.6 us at ss_cold, after the eighth
-   conversion, so it is not safe at every corner. With every standard cell
-   on the copy (84 cell types of the library, of which the converter and its
-   bench use 15) the deck ran through at every corner and sample above, so
-   that set is the stand-in. No analog block is on the copy.
+   (``--cells flipflops``). In diagnostic runs made outside this repository
+   that copy ran through at tt and ff_hot, and ``python3
+   benches/convert_standin.py --corner ss_cold --cells flipflops`` (wire-load
+   estimates, no time grid) stopped with "timestep too small" at 40.6 us,
+   after the eighth conversion but before its code was read. So it is not
+   safe at every corner. With every standard cell on the copy (84 cell types
+   of the library, of which the converter and its bench use 15) the deck ran
+   through at every corner and sample above, so that set is the stand-in.
+   No analog block is on the copy.
 
 Two conversions in CI
    CI runs ``make convert-smoke``: the first two conversions (-0.1 and
    +0.3 V) at tt on the stand-in, which fails unless both codes come out in
-   order with a slope within 20 % of the ideal. It gave 456 and 675 and
-   3.17 uW over the one whole conversion between them. It judges no row.
+   order with a slope within 20 % of the ideal. It judges no row. Its
+   figures are in the CI log.
 
 Power-up
    ``python3 benches/convert_standin.py --deck benches/power_up.sp

@@ -44,9 +44,12 @@ unless a row says otherwise.
      - First look on the schematic with the estimated p of about one unit:
        code 8 gave each of C8 to C5 within 0.005 LSB of 2^i units, with a
        range of -0.80 to +0.69 LSB. The drawn islands have p of 3.8 to 4.2
-       units, so a = 2 gave only 0.77 to 0.82 unit at code 8. See the trim
-       islands in the design notes for the count chosen and the range that
-       the extracted array reaches.
+       units, so a = 2 gave only 0.77 to 0.82 unit at code 8, and no count a
+       could give both one unit and the range with two coupling units. The
+       trim now couples through three units with no always-on unit. On the
+       extracted array (``signoff sim signoff/comet_sar.toml trim_weight``)
+       code 8 gives 0.97 to 1.03 unit on every node at tt, ss_cold and
+       ff_hot, and the range is +0.84 to +0.88 and -0.96 to -1.01 unit.
    * - R3
      - CI did not close within 150 CPU minutes: nine whole-converter runs of
        7 to 18 CPU minutes, six extractions and a brute-force trim search.
@@ -158,13 +161,14 @@ R9 to R17 were added.
        reproducer is kept. The stand-in keeps the kit's full cards
        everywhere but inside the standard cells.
      - ``make repro-nan``; ``make standin-all`` against the first stand-in.
-     - The reproducer stopped at 16.5 us of 40.8 us at ss_cold. The new
-       stand-in moved single codes by at most 3 and the fit from 0.93 to
-       0.92 LSB at tt and from 2.21 to 2.36 LSB at ff_hot (schematic).
-       With gate current off in the flip-flop cells alone the deck stopped
-       at 40.6 us at ss_cold, so every standard cell is on the copy. On the
-       extracted array the tt run with mismatch seed 2 stopped at 8.96 us
-       even so (design notes).
+     - The reproducer stopped at 16.5 us of 40.8 us at ss_cold. On the
+       wire-load estimates the new stand-in moved single codes by at most 3
+       and the fit from 0.93 to 0.92 LSB at tt and from 2.21 to 2.36 LSB at
+       ff_hot, so the analog devices' gate leakage is not what set the
+       ff_hot fit. With gate current off in the flip-flop cells alone the
+       deck stopped at 40.6 us at ss_cold, so every standard cell is on the
+       copy. On the final array every corner and seed ran through (design
+       notes).
    * - R10
      - CI printed a stand-in line for the every-corner row dc_inputs as met
        from a run at tt alone.
@@ -180,7 +184,16 @@ R9 to R17 were added.
      - medium
      - See the design notes on the ff_hot fit.
      - Stand-in at ff_hot and the hold bench.
-     - R11_RESULT
+     - The cause was the bench's time step, not the design. Ngspice's own
+       steps of 0.3 to 0.6 ns at a decision damped the latch's
+       regeneration, and residues up to 2.6 mV at ff_hot were decided
+       wrongly in a race at the falling edge. With time points every 100 ps
+       for 7 ns after each rising clock edge the ff_hot fit fell from 2.36
+       to 0.83 LSB with no wrong decision (wire-load estimates), and to
+       0.46 LSB on the final array. ``decision_step`` isolates it, and input
+       order, droop and the trim nodes were ruled out by runs. The droop of
+       0.54 LSB per frame at ff_hot stays above its 0.3 LSB budget line and
+       is recorded as open.
    * - R12
      - The comparator tail was lengthened after the planted fault was not
        caught, which risks a design bent to its fault.
@@ -231,6 +244,7 @@ R9 to R17 were added.
      - The stand-in also runs with the kit's mismatch models at the lock's
        three seeds.
      - ``make standin-all``.
-     - On the schematic with estimated loads 0.98, 1.23 and 1.04 LSB for
-       seeds 1 to 3. On the extracted array 1.14 and 1.08 LSB for seeds 1
-       and 3, and seed 2 stopped (R9).
+     - On the final array with the time grid 0.58, 0.40 and 0.82 LSB for
+       seeds 1 to 3 at tt against the 2 LSB row (stand-in figures, design
+       notes). Earlier runs without the grid gave 0.98, 1.23 and 1.04 LSB on
+       the wire-load estimates.
