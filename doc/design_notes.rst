@@ -500,12 +500,13 @@ Two conversions in CI
 
 Power-up
    ``python3 benches/convert_standin.py --deck benches/power_up.sp
-   --folder build/standin/power_up`` applies VREF at 1 us and ramps VDD from
-   3 to 5 us at tt. With VDD still at 0 V the VREF current averages 0.13 uA
-   (1.5 to 3 us), so no junction is forward biased. While VDD ramps, VREF
-   peaks at 5.9 uA and sinks at most 1.4 uA, and VDD peaks at 2.24 mA. The
-   first conversion after RST_N (+0.3 V) is valid at 12.5 us with code 675,
-   the code that the convert runs give for that input.
+   --folder build/standin/power_up_final`` (final array, time grid) applies
+   VREF at 1 us and ramps VDD from 3 to 5 us at tt. With VDD still at 0 V the
+   VREF current averages 0.15 uA (1.5 to 3 us), so no junction is forward
+   biased. While VDD ramps, VREF peaks at 6.7 uA and sinks at most 1.6 uA,
+   and VDD peaks at 2.21 mA at a clock edge. The first conversion after
+   RST_N (+0.3 V) is valid at 12.5 us with code 673, the code that the
+   convert runs give for that input at tt. The run took 7.9 CPU minutes.
 
 CPU time of the whole-converter run
 -----------------------------------

@@ -107,11 +107,11 @@ unless a row says otherwise.
      - On the kit's cards (``signoff sim signoff/comet_sar.toml power_up
        --corner tt``) the run stopped at 10.6 us with the convergence fault.
        On the stand-in (``python3 benches/convert_standin.py --deck
-       benches/power_up.sp``, tt) it ran through. With VREF at 1.0 V and VDD
-       still at 0 V the VREF current averages 0.13 uA, so no junction is
-       forward biased. While VDD ramps VREF peaks at 5.9 uA and VDD at
-       2.24 mA. The first conversion after RST_N (+0.3 V) is valid at
-       12.5 us with code 675.
+       benches/power_up.sp``, tt, final array) it ran through. With VREF at
+       1.0 V and VDD still at 0 V the VREF current averages 0.15 uA, so no
+       junction is forward biased. While VDD ramps VREF peaks at 6.7 uA and
+       VDD at 2.21 mA. The first conversion after RST_N (+0.3 V) is valid at
+       12.5 us with code 673.
    * - R8
      - Half an LSB at the input is 0.98 mV, but the comparator sees about
        0.88 mV after top-plate attenuation, so a bench at 0.98 mV is too
