@@ -356,10 +356,11 @@ plate together.
 Whole converter on the stand-in cards
 -------------------------------------
 
-On the kit's cards the whole-converter transient stops before its eighth
-conversion (see the convergence note below), so the convert rows have no
-figure from signoff. ``benches/convert_standin.py`` runs the same deck on a
-stand-in: a private copy of the two low-voltage MOS subcircuits with
+The convert rows are met by signoff on the kit's cards (figures below, which
+the signoff runs of the last CI run reproduced exactly but for power). Until
+the time grid was added the whole-converter transient stopped on the kit's
+cards before its eighth conversion (see the convergence note below), and
+``benches/convert_standin.py`` ran the same deck on a stand-in: a private copy of the two low-voltage MOS subcircuits with
 ``swigate = 0`` is used by the devices inside the standard cells (the
 synthesized sar_ctrl and the bench's clock, reset, tie and load cells), while
 the sample switches, the comparator, the drivers and the trim resets keep the
@@ -508,32 +509,45 @@ Power-up
    RST_N (+0.3 V) is valid at 12.5 us with code 673, the code that the
    convert runs give for that input at tt. The run took 7.9 CPU minutes.
 
-CPU time of the whole-converter run
------------------------------------
+CPU time
+--------
 
-The plan allows 8 CPU minutes for one whole-converter run. On the kit's
-cards the convert runs took 19 CPU minutes for 35.6 us at tt and 21 CPU
-minutes for 38.5 us in the first sample (four runs at once on the 8-core
-machine), and the stand-in runs above took 22 to 24 minutes each for the
-whole 40.8 us (three at once), so a whole run costs about 22 CPU minutes at
-reltol 1e-4. A trial at reltol 1e-3 came to about 12.5. Matrix load, that
+The plan first allowed 8 CPU minutes for one whole-converter run. A run
+costs about 22 CPU minutes at reltol 1e-4 with the simulator's own steps, and
+29 to 31 CPU minutes with the time grid at the decisions (``make
+standin-all`` on the final design, six runs side by side). Matrix load, that
 is device evaluation, takes 75 to 85 % of it. Each Newton iteration costs
-about 12 ms, for about 1,700 PSP103 devices, of which 1,406 are in the
+about 12 ms for about 1,700 PSP103 devices, of which 1,406 are in the
 synthesized sar_ctrl (30 flip-flops of 32 devices each, and 93 gates) and
-205 in the analog blocks. A run needs about 290 time points per clock
-period at reltol 1e-4 (130 at 1e-3), with 4 to 5 iterations per point. The logic's share of the devices cannot
-shrink much, since the register count is already the planned 30. The
-budget is missed by a factor of about 3, so six convert runs in CI take
-about 130 CPU minutes against the 48 planned. On 8 cores they run side by
-side in about 25 minutes.
+205 in the analog blocks. A trial at reltol 1e-3 came to about 12.5 CPU
+minutes, but reltol stays at 1e-4, because 1e-3 allows 0.5 mV on a 0.5 V top
+plate. The logic's share cannot shrink much, since the register count is
+already the planned 30.
 
-The whole CI run (``bash .ci/run`` on a fresh clone, with an empty HOME)
-took 23.4 minutes and 97 CPU minutes on the 8-core machine. It ran signoff
-and the stand-in side by side. On the kit's cards the convert runs stop
-early, so a CI in which they ran through would cost about 130 CPU minutes
-for convert alone, over the plan's 150 CPU minutes in all once the model,
-the extraction and their faults are added. The plan's CPU table has to be
-redone before those parts land.
+.. list-table:: ``bash .ci/run`` on a fresh clone with an empty HOME, 8 cores
+   :header-rows: 1
+
+   * - Work
+     - Figure
+   * - whole CI run
+     - 36.5 minutes, 213.5 CPU minutes (``/usr/bin/time``)
+   * - ``signoff run signoff/cdac_half.toml``
+     - under a minute: extraction, LVS and pex 1 s each, DRC 8 s, the
+       gain_error row at three corners 4 s
+   * - ``signoff run signoff/cdac_xtalk.toml``
+     - under a minute: DRC 8 s, crosstalk 11 s, the planted fault 12 s
+   * - ``signoff run signoff/comet_sar.toml``
+     - spec 2114 s of wall time, of which six convert runs (three corners,
+       three seeds at tt) take about 30 CPU minutes each and compare,
+       array_gain and array_xtalk under a CPU minute each; the tail fault
+       40 s
+   * - ``make convert-smoke``
+     - 8.0 CPU minutes, beside signoff
+
+That run ended with two stale pending rows (the stretch rows of the model,
+which fail nothing), which were then removed. It used 213.5 of the 240 CPU
+minutes that CI may take, so a 2-core machine would need about 107 minutes,
+close to the 120-minute limit. The convert runs set both figures.
 
 Failures and fixes
 ------------------
@@ -640,9 +654,16 @@ Convergence of the whole-converter run
    signoff/comet_sar.toml logic_nan --corner ss_cold``) stopped with
    "timestep too small" at 16.5 us of its 40.8 us.
 
-   The kit's cards are what signoff simulates, so the rows of the convert
-   bench stand on the pending list as a tool item, whose reason names this
-   cause. The stand-in described above gives their figures.
+   Once the convert deck placed time points every 100 ps for 7 ns after each
+   comparator clock edge (see the time step at the comparator's decisions),
+   all six whole-converter runs of ``signoff run signoff/comet_sar.toml`` in
+   the CI run of this design (tt, ss_cold, ff_hot and three mismatch seeds at
+   tt) ran their 40.8 us on the kit's full cards, and the convert rows were
+   met and left the pending list. Why the forced points avoid the NaN
+   iterate is not known, since the reproducer above, which has no such
+   points, still stops. A change of the bench's time steps may bring the
+   stop back. The codes were the same as those of the stand-in, and the
+   power at tt was 3.80 against 3.79 uW, the gate leakage of the logic.
 
    Before the cause was found, ``signoff sim signoff/comet_sar.toml convert
    --corner tt`` with the kit's cards reached 35.6 us at tt, and the first

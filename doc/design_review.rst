@@ -167,8 +167,10 @@ R9 to R17 were added.
        ff_hot, so the analog devices' gate leakage is not what set the
        ff_hot fit. With gate current off in the flip-flop cells alone the
        deck stopped at 40.6 us at ss_cold, so every standard cell is on the
-       copy. On the final array every corner and seed ran through (design
-       notes).
+       copy. With the time grid at the decisions (R11) all six
+       whole-converter runs on the kit's full cards ran through in the last
+       CI run, and power and dc_inputs were met by signoff. Why the grid
+       avoids the NaN is not known.
    * - R10
      - CI printed a stand-in line for the every-corner row dc_inputs as met
        from a run at tt alone.
@@ -176,8 +178,9 @@ R9 to R17 were added.
      - Every stand-in line names its corner and sample and the corners of
        the row, and ends "not a sign-off". The CI smoke run judges no row.
      - The CI log.
-     - The stand-in prints no "met" at all. See the last CI run in the
-       design notes.
+     - The stand-in prints no "met" at all, and in CI only its two-conversion
+       run, which judges no row. The convert rows are now met by signoff
+       itself.
    * - R11
      - At ff_hot the eight-input fit error was 2.21 LSB, with residuals
        alternating in sign between neighbouring inputs.
@@ -212,7 +215,11 @@ R9 to R17 were added.
      - convert has a 45-minute time-out, the eight-input stand-in is a make
        target, and CI runs a two-conversion stand-in.
      - CPU time of every bench from the last CI run.
-     - R13_RESULT
+     - convert runs with a 45-minute time-out. The last CI run took 36.5
+       minutes and 213.5 CPU minutes on 8 cores, within the 240 CPU minutes
+       of the plan; the six convert runs cost about 30 CPU minutes each with
+       the time grid at the decisions. Every bench's figure is in the design
+       notes (CPU time).
    * - R14
      - The agreement row could get no figure, because a deck's post script
        has no corner header and benches share no results.

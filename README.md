@@ -22,25 +22,27 @@ a tester sets once per die.
 
 | Row | Limit | Result | Run | View |
 |---|---|---|---|---|
-| power at tt | at most 20 uW | no figure on the kit's cards (see below); stand-in 3.79 uW at tt | `signoff run signoff/comet_sar.toml`; stand-in `make standin-all` | schematic with extracted array, stand-in cards |
-| eight DC inputs at tt, 3 mismatch samples | within 2 LSB | no figure on the kit's cards; stand-in 0.58, 0.40 and 0.82 LSB for seeds 1 to 3 at tt | same | schematic with extracted array, stand-in cards |
-| eight DC inputs at every corner | within 3 LSB | no figure on the kit's cards; stand-in 0.40, 0.31 and 0.46 LSB at tt, ss_cold and ff_hot, nominal devices | same | schematic with extracted array, stand-in cards |
+| power at tt | at most 20 uW (stretch 8) | 3.80 uW | `signoff run signoff/comet_sar.toml` | schematic with extracted array |
+| eight DC inputs at tt, 3 mismatch samples | within 2 LSB | 0.58, 0.40 and 0.82 LSB | same | schematic with extracted array |
+| eight DC inputs at every corner | within 3 LSB | 0.40, 0.31 and 0.46 LSB at tt, ss_cold and ff_hot | same | schematic with extracted array |
 | comparator decision at 0.85 mV | within 40 ns | 6.3 ns at tt, 13.8 ns at ss_cold, 3.9 ns at ff_hot (worst of 0.05 V and 0.5 V common mode) | `signoff run signoff/comet_sar.toml` | schematic |
 | top-plate parasitic gain error | at most 10 % | 3.23 % at tt, 3.01 % at ss_cold, 3.48 % at ff_hot | `signoff run signoff/cdac_half.toml`, and in comet_sar | extracted |
 | top plate moved by a minimum-spaced line | at most 0.2 mV | 0.00027 mV at tt and ss_cold, 0.00014 mV at ff_hot | `signoff run signoff/cdac_xtalk.toml`, and in comet_sar | extracted |
 | DNL after trim, ENOB, model agreement | | not built yet | | model |
 | logic bench, route and slack of sar_ctrl | | not built yet | | |
 
-The stand-in figures are stand-ins, not sign-offs. On the kit's MOS cards
-the whole-converter transient stops with "timestep too small" before its
-eighth conversion, because the cards reach a NaN Newton iterate that needs
-the gate-to-channel current of the flip-flop cells, and ngspice cannot
-recover from it. The rows of the convert bench therefore have no figure from
-signoff and stand on the pending list as a tool item. `make standin-all`
-runs the same deck with the kit's full cards on every analog device and a
-copy of the cards with that current off inside the standard cells only, at
-tt, ss_cold and ff_hot and with three mismatch seeds at tt. CI runs two
-conversions of it at tt. The design notes give the details.
+The convert bench runs the whole converter on the kit's cards with the
+synthesized logic, eight DC inputs in one transient. It places time points
+every 100 ps for 7 ns after each comparator clock edge, because with the
+simulator's own steps the latch's regeneration was damped and small residues
+were decided wrongly. With those points all six whole-converter runs of the
+last CI run (three corners, three mismatch seeds) ran through on the kit's
+cards, where every earlier run had stopped on a NaN that the cards reach in
+the flip-flop cells' gate-current branch (design notes). Why the points
+avoid it is not known. The stand-in
+of those runs (`make standin-all`, gate current off inside the standard
+cells only) gave the same codes and is kept as a make target, and CI still
+runs two conversions of it.
 
 The drawn cdac_half and cdac_xtalk are DRC-clean in the kit's rules and
 match their SPICE netlists in LVS. Every bench that uses the array simulates
@@ -78,9 +80,9 @@ Run the whole converter at tt and print its eight codes and its power:
 
     make convert-tt
 
-On the kit's cards this run stops before the eighth conversion (see above).
 The stand-in prints the codes, the power and the fit at one corner, or at
-all three corners and three seeds side by side:
+all three corners and three seeds side by side, with gate current off inside
+the standard cells:
 
     make convert-standin CORNER=tt
     make standin-all
