@@ -530,7 +530,7 @@ already the planned 30.
    * - Work
      - Figure
    * - whole CI run
-     - 36.5 minutes, 213.5 CPU minutes (``/usr/bin/time``)
+     - 35.2 minutes, 214.9 CPU minutes (``/usr/bin/time``), exit 0, SIGNOFF PASS for both drawn cells and SIGNOFF OPEN for comet_sar
    * - ``signoff run signoff/cdac_half.toml``
      - under a minute: extraction, LVS and pex 1 s each, DRC 8 s, the
        gain_error row at three corners 4 s
@@ -544,9 +544,10 @@ already the planned 30.
    * - ``make convert-smoke``
      - 8.0 CPU minutes, beside signoff
 
-That run ended with two stale pending rows (the stretch rows of the model,
-which fail nothing), which were then removed. It used 213.5 of the 240 CPU
-minutes that CI may take, so a 2-core machine would need about 107 minutes,
+The run before it (36.5 minutes, 213.5 CPU minutes) ended with two stale
+pending rows (the stretch rows of the model, which fail nothing), which were
+then removed. The last run used 214.9 of the 240 CPU minutes that CI may
+take, so a 2-core machine would need about 107 minutes,
 close to the 120-minute limit. The convert runs set both figures.
 
 Failures and fixes

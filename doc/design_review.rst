@@ -215,8 +215,8 @@ R9 to R17 were added.
      - convert has a 45-minute time-out, the eight-input stand-in is a make
        target, and CI runs a two-conversion stand-in.
      - CPU time of every bench from the last CI run.
-     - convert runs with a 45-minute time-out. The last CI run took 36.5
-       minutes and 213.5 CPU minutes on 8 cores, within the 240 CPU minutes
+     - convert runs with a 45-minute time-out. The last CI run took 35.2
+       minutes and 214.9 CPU minutes on 8 cores, within the 240 CPU minutes
        of the plan; the six convert runs cost about 30 CPU minutes each with
        the time grid at the decisions. Every bench's figure is in the design
        notes (CPU time).
