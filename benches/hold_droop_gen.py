@@ -19,6 +19,14 @@ def bits(code):
 
 out = []
 w = out.append
+
+
+def pwl(name, nodes, points, per_line, tail=")"):
+    """A PWL source, its points after the first on continuation lines of per_line each."""
+    w(f"{name} {nodes} pwl(" + points[0])
+    for i in range(1, len(points), per_line):
+        w("+ " + " ".join(points[i:i + per_line]))
+    w("+ " + tail)
 w("comet_sar top-plate and trim-node drift of both halves over eight conversion frames")
 w("* written by benches/hold_droop_gen.py; edit that script, not this deck")
 w(".param vdd=1.2 vref=1.0 period=416.667n vcm_in=0.5")
@@ -57,10 +65,7 @@ pts = ["0 0"]
 for k in range(frames):
     for s in range(1, 11):
         pts.append(f"{t(k, s - 0.5)} 0 {t(k, s - 0.5, '+1n')} {{vdd}} {t(k, s, '-1n')} {{vdd}} {t(k, s)} 0")
-w("vcmp_clk cmp_clk 0 pwl(" + pts[0])
-for i in range(1, len(pts), 2):
-    w("+ " + " ".join(pts[i:i + 2]))
-w("+ )")
+pwl("vcmp_clk", "cmp_clk 0", pts, 2)
 w("")
 w("* bottom plates switch as the tt codes of these inputs ask, one side per decision")
 w("* " + " ".join(str(c) for c in codes))
@@ -73,10 +78,7 @@ for side in ("p", "n"):
             if on:
                 s = 9 - i
                 pts.append(f"{t(k, s)} 0 {t(k, s, '+1n')} {{vdd}} {t(k, 10)} {{vdd}} {t(k, 10, '+1n')} 0")
-        w(f"vsw{side}{i} sw{side}{i} 0 pwl(" + " ".join(pts[:1]))
-        for p in pts[1:]:
-            w("+ " + p)
-        w("+ )")
+        pwl(f"vsw{side}{i}", f"sw{side}{i} 0", pts, 1)
 w("")
 w("* trim code 8")
 w("vtrim_hi trim_hi 0 {vdd}")
@@ -95,10 +97,7 @@ w("* time points every 100 ps for 7 ns after each rising clock edge")
 w("* The comparator latch regenerates within a few hundred ps. Longer steps let the")
 w("* integration damp that mode, so small inputs stay undecided or come out inverted.")
 pts = ["0 0"] + [f"{{period/2+{0.5 + i/10:.1f}n}} {i % 2}" for i in range(71)] + ["{period} 0"]
-w("vgrid grid 0 pwl(" + pts[0])
-for i in range(1, len(pts), 8):
-    w("+ " + " ".join(pts[i:i + 8]))
-w("+ r=0)")
+pwl("vgrid", "grid 0", pts, 8, tail="r=0)")
 w("rgrid grid 0 1meg")
 w("")
 w(".save v(top_p) v(top_n) v(xhalf_p.x3) v(xhalf_n.x3) v(vref)")
