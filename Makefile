@@ -7,7 +7,7 @@ CELLS := sample_switch comparator plate_driver trim_driver trim_reset
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all netlists synth layout test pytest signoff convert-tt convert-smoke convert-standin standin-all repro-nan crossings comparator-offset plots clean
+.PHONY: all netlists synth layout test pytest logic flow model-samples signoff convert-tt convert-smoke convert-standin standin-all repro-nan crossings comparator-offset plots clean
 
 all: netlists synth layout
 
@@ -39,22 +39,34 @@ build/synth/sar_ctrl.v: rtl/sar_ctrl.sv synth/synth.tcl
 	@mkdir -p build/synth
 	TMPDIR=/tmp yosys -q -c synth/synth.tcl -l build/synth/yosys.log
 
+# write_spice gives cells read from Liberty their pins in its own order and no supplies
 build/synth/sar_ctrl.spice: build/synth/sar_ctrl.v synth/spice_netlist.py
-	python3 synth/spice_netlist.py build/synth/sar_ctrl.v -o $@
+	python3 synth/spice_netlist.py build/synth/sar_ctrl_yosys.spice --cells build/synth/sar_ctrl_cells.v -o $@
 
 # the README's test command: build from source, sign off every configuration, then the project's tests
-# The stand-in smoke run goes beside signoff, because the convert runs set the wall time.
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 test: all
-	$(MAKE) -j2 signoff convert-smoke
+	$(MAKE) signoff
 	$(MAKE) pytest
 
 signoff:
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
+# one BLAS thread, as every run here takes one core
 pytest:
-	python3 -m pytest -q tests
+	OPENBLAS_NUM_THREADS=1 python3 -m pytest -q tests
+
+# the logic bench and the flow of sar_ctrl, as signoff runs them
+logic: synth
+	python3 model/run_logic.py
+
+flow:
+	python3 flow/run.py
+
+# the model bench at one corner with the lock's five samples
+model-samples: all
+	signoff sim signoff/comet_sar.toml model --corner $(CORNER) --samples 5
 
 # one whole conversion at tt, printing its codes
 convert-tt: all

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Convert a Yosys gate netlist in sg13g2_stdcell to an ngspice subcircuit."""
+"""Finish a Yosys write_spice netlist of sg13g2_stdcell cells for ngspice."""
 
 import argparse
 import os
@@ -8,480 +8,179 @@ import sys
 from pathlib import Path
 
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
-STDCELL = Path(PDK_ROOT) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell"
-DEFAULT_CELLS = STDCELL / "spice" / "sg13g2_stdcell.spice"
-DEFAULT_LIBERTY = STDCELL / "lib" / "sg13g2_stdcell_typ_1p20V_25C.lib"
-
+KIT_CELLS = Path(PDK_ROOT) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
 SUPPLIES = ("VDD", "VSS")
-TIE_CELLS = {0: ("sg13g2_tielo", "L_LO"), 1: ("sg13g2_tiehi", "L_HI")}
-BUFFER_CELL = ("sg13g2_buf_1", "A", "X")
 
 
 class NetlistError(Exception):
     pass
 
 
-# kit views
-
-def read_cell_pins(path):
-    """Pin order of every subcircuit in the kit's SPICE file."""
+def read_text(path, what):
     try:
-        text = Path(path).read_text()
+        return Path(path).read_text()
     except OSError as error:
-        raise NetlistError(f"cannot read cell netlist {path}: {error.strerror}")
-    text = re.sub(r"\n\+", " ", text)
+        raise NetlistError(f"cannot read {what} {path}: {error.strerror}")
+
+
+def statements(text):
+    rows = []
+    for number, line in enumerate(text.splitlines(), 1):
+        if line.startswith("+"):
+            if not rows:
+                raise NetlistError(f"line {number}: continuation without a statement")
+            rows[-1] = (rows[-1][0], rows[-1][1] + line[1:].split())
+        elif line.strip() and not line.lstrip().startswith("*"):
+            rows.append((number, line.split()))
+    return rows
+
+
+def kit_pins(path):
     pins = {}
-    for line in text.splitlines():
-        fields = line.split()
-        if len(fields) >= 2 and fields[0].lower() == ".subckt":
+    for _, fields in statements(read_text(path, "cell netlist")):
+        if fields[0].lower() == ".subckt" and len(fields) > 1:
             pins[fields[1]] = [field for field in fields[2:] if "=" not in field]
     if not pins:
-        raise NetlistError(f"no subcircuits in cell netlist {path}")
+        raise NetlistError(f"no subcircuits in {path}")
     return pins
 
 
-def read_pin_directions(path, cells):
-    """Pin directions of the given cells from a Liberty file."""
-    try:
-        text = Path(path).read_text()
-    except OSError as error:
-        raise NetlistError(f"cannot read Liberty file {path}: {error.strerror}")
-    token = re.compile(r'(\w+)\s*\(\s*"?([^")]*)"?\s*\)\s*\{|(\})|(\w+)\s*:\s*"?([^";]*)"?\s*;')
-    directions = {}
-    stack = []
-    for match in token.finditer(text):
-        if match.group(1):
-            stack.append((match.group(1), match.group(2).strip()))
-        elif match.group(3):
-            if stack:
-                stack.pop()
-        elif match.group(4) == "direction" and len(stack) >= 2:
-            (group, pin), (parent, cell) = stack[-1], stack[-2]
-            if group == "pin" and parent == "cell" and cell in cells:
-                directions.setdefault(cell, {})[pin] = match.group(5).strip()
-    return directions
+def yosys_pins(path):
+    """Pin order that write_spice used, from the cells' blackbox headers."""
+    text = read_text(path, "cell headers")
+    headers = re.findall(r"^module\s+(\S+)\s*\(([^)]*)\)\s*;", text, flags=re.M)
+    if not headers:
+        raise NetlistError(f"no module headers in {path}")
+    return {name: [pin.strip() for pin in pins.split(",") if pin.strip()] for name, pins in headers}
 
 
-# verilog
-
-TOKEN = re.compile(
-    r"\s*(?:"
-    r"(?P<escaped>\\\S+)"
-    r"|(?P<constant>\d*'[sS]?[bBhHdDoO][0-9a-fA-FxXzZ_?]+)"
-    r"|(?P<number>\d+)"
-    r"|(?P<name>[A-Za-z_][A-Za-z0-9_$]*)"
-    r"|(?P<symbol>[()\[\]{},;.:=#])"
-    r")"
-)
-
-
-def tokenize(text):
-    text = re.sub(r"/\*.*?\*/", " ", text, flags=re.S)
-    text = re.sub(r"//[^\n]*", " ", text)
-    text = re.sub(r"\(\*.*?\*\)", " ", text, flags=re.S)
-    tokens = []
-    position = 0
-    while True:
-        while position < len(text) and text[position].isspace():
-            position += 1
-        if position >= len(text):
-            return tokens
-        match = TOKEN.match(text, position)
-        if not match or match.end() == position:
-            line = text.count("\n", 0, position) + 1
-            raise NetlistError(f"unexpected text on line {line}: {text[position:position + 30]!r}")
-        kind = match.lastgroup
-        value = match.group(kind)
-        if kind == "escaped":
-            kind, value = "name", value[1:]
-        tokens.append((kind, value, text.count("\n", 0, position) + 1))
-        position = match.end()
+def node_name(net):
+    if net in SUPPLIES:
+        return net
+    match = re.fullmatch(r"([A-Za-z_][A-Za-z0-9_]*|\d+)(?:\.(\d+))?", net)
+    if not match:
+        raise NetlistError(f"cannot name net '{net}' in SPICE")
+    base = match.group(1)
+    if base.isdigit():
+        base = "n" + base
+    return base + (f"_{match.group(2)}" if match.group(2) else "")
 
 
-class Parser:
-    def __init__(self, tokens):
-        self.tokens = tokens
-        self.index = 0
-
-    def peek(self):
-        if self.index < len(self.tokens):
-            return self.tokens[self.index][1]
-        return None
-
-    def kind(self):
-        if self.index < len(self.tokens):
-            return self.tokens[self.index][0]
-        return None
-
-    def fail(self, message):
-        if self.index < len(self.tokens):
-            raise NetlistError(f"line {self.tokens[self.index][2]}: {message}")
-        raise NetlistError(f"netlist ends early: {message}")
-
-    def take(self, expected=None):
-        value = self.peek()
-        if value is None or (expected is not None and value != expected):
-            self.fail(f"expected '{expected}', found '{value}'" if expected else "expected more text")
-        self.index += 1
-        return value
-
-    def name(self):
-        if self.kind() != "name":
-            self.fail(f"expected a name, found '{self.peek()}'")
-        return self.take()
-
-    def integer(self):
-        value = self.take()
-        if not value.isdigit():
-            self.index -= 1
-            self.fail(f"expected a number, found '{value}'")
-        return int(value)
-
-
-class Module:
-    def __init__(self, name):
-        self.name = name
-        self.ports = []
-        self.directions = {}
-        self.ranges = {}
-        self.assigns = []
-        self.instances = []
-
-
-def constant_bits(text):
-    match = re.fullmatch(r"(\d*)'[sS]?([bBhHdDoO])([0-9a-fA-FxXzZ_?]+)", text)
-    width = int(match.group(1)) if match.group(1) else 32
-    base = match.group(2).lower()
-    digits = match.group(3).replace("_", "")
-    if re.search(r"[xXzZ?]", digits):
-        raise NetlistError(f"undefined constant {text}")
-    value = int(digits, {"b": 2, "o": 8, "d": 10, "h": 16}[base])
-    return [("const", (value >> bit) & 1) for bit in reversed(range(width))]
-
-
-def parse_range(parser):
-    parser.take("[")
-    msb = parser.integer()
-    parser.take(":")
-    lsb = parser.integer()
-    parser.take("]")
-    return msb, lsb
-
-
-def parse_expression(parser, module):
-    """Bits of an expression, most significant first."""
-    value = parser.peek()
-    if value == "{":
-        parser.take("{")
-        bits = parse_expression(parser, module)
-        while parser.peek() == ",":
-            parser.take(",")
-            bits += parse_expression(parser, module)
-        parser.take("}")
-        return bits
-    if parser.kind() == "constant":
-        return constant_bits(parser.take())
-    name = parser.name()
-    if name not in module.ranges:
-        parser.fail(f"undeclared net '{name}'")
-    declared = module.ranges[name]
-    if parser.peek() != "[":
-        if declared is None:
-            return [("net", name)]
-        msb, lsb = declared
-    else:
-        parser.take("[")
-        msb = lsb = parser.integer()
-        if parser.peek() == ":":
-            parser.take(":")
-            lsb = parser.integer()
-        parser.take("]")
-        if declared is None:
-            parser.fail(f"bit select on scalar net '{name}'")
-    step = -1 if msb >= lsb else 1
-    bits = []
-    for bit in range(msb, lsb + step, step):
-        if declared is not None and not min(declared) <= bit <= max(declared):
-            parser.fail(f"bit {bit} outside {name}[{declared[0]}:{declared[1]}]")
-        bits.append(("net", f"{name}[{bit}]"))
-    return bits
-
-
-def declared_bits(name, declared):
-    if declared is None:
-        return [name]
-    msb, lsb = declared
-    step = -1 if msb >= lsb else 1
-    return [f"{name}[{bit}]" for bit in range(msb, lsb + step, step)]
-
-
-def parse_module(parser):
-    parser.take("module")
-    module = Module(parser.name())
-    if parser.peek() == "(":
-        parser.take("(")
-        while parser.peek() != ")":
-            module.ports.append(parser.name())
-            if parser.peek() == ",":
-                parser.take(",")
-        parser.take(")")
-    parser.take(";")
-
-    while True:
-        keyword = parser.peek()
-        if keyword is None:
-            parser.fail(f"module {module.name} has no endmodule")
-        if keyword == "endmodule":
-            parser.take()
-            break
-        if keyword in ("input", "output", "inout", "wire"):
-            parser.take()
-            declared = parse_range(parser) if parser.peek() == "[" else None
-            while True:
-                name = parser.name()
-                if keyword != "wire":
-                    if name not in module.ports:
-                        parser.fail(f"'{name}' declared {keyword} but not in the port list")
-                    module.directions[name] = keyword
-                if name in module.ranges and module.ranges[name] != declared:
-                    parser.fail(f"'{name}' declared with two widths")
-                module.ranges[name] = declared
-                if parser.peek() != ",":
-                    break
-                parser.take(",")
-            parser.take(";")
-        elif keyword == "assign":
-            parser.take()
-            left = parse_expression(parser, module)
-            parser.take("=")
-            right = parse_expression(parser, module)
-            parser.take(";")
-            if len(left) != len(right):
-                parser.fail(f"assign of {len(right)} bits to {len(left)} bits")
-            module.assigns += list(zip(left, right))
-        else:
-            cell = parser.name()
-            instance = parser.name()
-            parser.take("(")
-            pins = {}
-            while parser.peek() != ")":
-                parser.take(".")
-                pin = parser.name()
-                parser.take("(")
-                bits = [] if parser.peek() == ")" else parse_expression(parser, module)
-                parser.take(")")
-                if len(bits) > 1:
-                    parser.fail(f"{instance}.{pin} connects {len(bits)} bits")
-                if pin in pins:
-                    parser.fail(f"{instance}.{pin} connected twice")
-                pins[pin] = bits[0] if bits else None
-                if parser.peek() == ",":
-                    parser.take(",")
-            parser.take(")")
-            parser.take(";")
-            module.instances.append((cell, instance, pins))
-
-    for port in module.ports:
-        if port not in module.directions:
-            parser.fail(f"port '{port}' has no direction")
-    return module
-
-
-def read_verilog(path, top=None):
-    try:
-        text = Path(path).read_text()
-    except OSError as error:
-        raise NetlistError(f"cannot read {path}: {error.strerror}")
-    parser = Parser(tokenize(text))
-    modules = {}
-    while parser.peek() is not None:
-        module = parse_module(parser)
-        modules[module.name] = module
-    if not modules:
-        raise NetlistError(f"no module in {path}")
-    if top is None:
-        if len(modules) > 1:
-            raise NetlistError(f"several modules in {path}, name one with --top")
-        return next(iter(modules.values()))
-    if top not in modules:
-        raise NetlistError(f"no module {top} in {path}")
-    return modules[top]
-
-
-# nets
-
-class Nets:
+class Joins:
     def __init__(self):
         self.parent = {}
 
-    def find(self, item):
-        self.parent.setdefault(item, item)
-        while self.parent[item] != item:
-            self.parent[item] = self.parent[self.parent[item]]
-            item = self.parent[item]
-        return item
+    def find(self, net):
+        self.parent.setdefault(net, net)
+        while self.parent[net] != net:
+            net = self.parent[net]
+        return net
 
-    def join(self, first, second):
+    def join(self, first, second, number):
+        if self.find(first) == self.find(second):
+            raise NetlistError(f"line {number}: joins form a loop through {first} and {second}")
         self.parent[self.find(first)] = self.find(second)
 
 
-def spice_name(bit):
-    name = re.sub(r"\[(\d+)\]$", r"_\1", bit)
-    return re.sub(r"[^A-Za-z0-9_]", "_", name)
+def parse(text):
+    name, ports, instances, joins, ended = None, [], [], [], False
+    for number, fields in statements(text):
+        keyword = fields[0].upper()
+        if keyword == ".SUBCKT" and name is None and len(fields) > 1:
+            name, ports = fields[1], fields[2:]
+        elif keyword == ".ENDS" and name is not None and not ended and fields[1:] in ([], [name]):
+            ended = True
+        elif name is None or ended:
+            raise NetlistError(f"line {number}: '{' '.join(fields)}' outside one subcircuit")
+        elif keyword.startswith("X") and len(fields) >= 3:
+            instances.append((number, fields[0], fields[1:-1], fields[-1]))
+        elif keyword.startswith("V") and len(fields) == 5 and [f.upper() for f in fields[3:]] == ["DC", "0"]:
+            joins.append((number, fields[1], fields[2]))
+        else:
+            raise NetlistError(f"line {number}: cannot read '{' '.join(fields)}'")
+    if name is None or not ended:
+        raise NetlistError("no complete .SUBCKT ... .ENDS block")
+    return name, ports, instances, joins
 
 
-def convert(module, cell_pins, liberty_path):
-    port_bits = []
-    for port in module.ports:
-        for bit in declared_bits(port, module.ranges[port]):
-            port_bits.append((bit, module.directions[port]))
-    port_names = [spice_name(bit) for bit, _ in port_bits]
-    for name in port_names:
-        if name in SUPPLIES:
-            raise NetlistError(f"port {name} clashes with a supply pin")
-    if len(set(port_names)) != len(port_names):
-        raise NetlistError("two ports map to the same SPICE name")
+def finish(text, cell_order, kit_order):
+    name, ports, instances, joins = parse(text)
 
-    # merge joined nets
-    nets = Nets()
-    for left, right in module.assigns:
-        if left[0] == "const":
-            raise NetlistError("assign to a constant")
-        nets.join(left, right)
-    for _, _, pins in module.instances:
-        for bit in pins.values():
-            if bit is not None:
-                nets.find(bit)
-    for bit, _ in port_bits:
-        nets.find(("net", bit))
-
+    # merged nets, named after their port or supply
+    nets = Joins()
+    for number, first, second in joins:
+        nets.join(first, second, number)
+    if len(set(ports)) != len(ports):
+        raise NetlistError("a port is listed twice")
     groups = {}
-    for item in list(nets.parent):
-        groups.setdefault(nets.find(item), []).append(item)
-
-    # one node per group, named after its port where it has one
-    node = {}
-    lines = []
-    used = set(port_names) | set(SUPPLIES)
-    port_order = {bit: index for index, (bit, _) in enumerate(port_bits)}
-    directions = dict(port_bits)
-    extra = []
+    for net in list(nets.parent) + ports + list(SUPPLIES):
+        groups.setdefault(nets.find(net), set()).add(net)
+    label = {}
     for root, members in groups.items():
-        constants = {value for kind, value in members if kind == "const"}
-        names = sorted((value for kind, value in members if kind == "net"),
-                       key=lambda bit: (port_order.get(bit, len(port_order)), bit))
-        ports = [bit for bit in names if bit in port_order]
-        inputs = [bit for bit in ports if directions[bit] == "input"]
-        if len(constants) > 1:
-            raise NetlistError(f"net {names[0] if names else ''} tied to both 0 and 1")
-        if inputs and (constants or len(inputs) > 1):
-            raise NetlistError(f"input {inputs[0]} joined to another driver")
-        if ports:
-            driver = inputs[0] if inputs else ports[0]
-            label = spice_name(driver)
-        else:
-            base = spice_name(names[0]) if names else "tie"
-            label = base
-            suffix = 1
-            while label in used:
-                label = f"{base}_{suffix}"
-                suffix += 1
-            used.add(label)
-        node[root] = label
-        if constants:
-            extra.append(("tie", constants.pop(), label))
-        for port in ports:
-            if port != driver:
-                extra.append(("buffer", label, spice_name(port)))
+        fixed = sorted(members & (set(ports) | set(SUPPLIES)))
+        supplies = [net for net in fixed if net in SUPPLIES]
+        if supplies and len(fixed) > 1:
+            others = [net for net in fixed if net != supplies[0]]
+            raise NetlistError(f"{' and '.join(others)} joined to supply {supplies[0]}")
+        if len(fixed) > 1:
+            raise NetlistError(f"ports {' and '.join(fixed)} are joined, so one must be buffered in synthesis")
+        label[root] = node_name(fixed[0] if fixed else min(members))
 
-    def node_of(bit):
-        return node[nets.find(bit)]
+    def node(net):
+        root = nets.find(net)
+        if root not in label:
+            label[root] = node_name(net)
+        return label[root]
 
-    instance_names = set()
+    pins = [node(port) for port in ports]
+    if set(pins) & set(SUPPLIES):
+        raise NetlistError("a port is named like a supply")
 
-    def instance_name(base):
-        label = "X" + re.sub(r"[^A-Za-z0-9_]", "_", base)
-        name, suffix = label, 1
-        while name in instance_names:
-            name = f"{label}_{suffix}"
-            suffix += 1
-        instance_names.add(name)
-        return name
+    rows, names = [], set()
+    for number, instance, nodes, cell in instances:
+        if instance in names:
+            raise NetlistError(f"line {number}: instance {instance} appears twice")
+        names.add(instance)
+        if cell not in kit_order:
+            raise NetlistError(f"line {number}: cell {cell} is not in the kit's SPICE netlist")
+        if cell not in cell_order:
+            raise NetlistError(f"line {number}: no pin order for cell {cell}")
+        order, kit = cell_order[cell], kit_order[cell]
+        if kit[-2:] != list(SUPPLIES) or sorted(kit[:-2]) != sorted(order):
+            raise NetlistError(f"cell {cell} has pins {' '.join(order)} in Yosys and {' '.join(kit)} in the kit")
+        if len(nodes) != len(order):
+            raise NetlistError(f"line {number}: {instance} connects {len(nodes)} pins, {cell} has {len(order)}")
+        connection = dict(zip(order, (node(net) for net in nodes)))
+        rows.append(" ".join([instance] + [connection[pin] for pin in kit[:-2]] + list(SUPPLIES) + [cell]))
 
-    def place(cell, instance, connections):
-        if cell not in cell_pins:
-            raise NetlistError(f"cell {cell} of {instance} is not in the kit's SPICE netlist")
-        order = cell_pins[cell]
-        for supply in SUPPLIES:
-            if supply not in order:
-                raise NetlistError(f"kit subcircuit {cell} has no {supply} pin")
-        for pin in connections:
-            if pin not in order or pin in SUPPLIES:
-                raise NetlistError(f"cell {cell} has no pin {pin} ({instance})")
-        row = [instance_name(instance)]
-        row += [pin if pin in SUPPLIES else connections[pin] for pin in order]
-        row.append(cell)
-        lines.append(" ".join(row))
+    # two nets that end up with one name would be shorted
+    by_name = {}
+    for root, text_name in label.items():
+        if by_name.setdefault(text_name, root) != root:
+            raise NetlistError(f"two nets are both named {text_name}")
 
-    # the design's own cells
-    directions_of = None
-    for cell, instance, pins in module.instances:
-        if cell not in cell_pins:
-            raise NetlistError(f"cell {cell} of {instance} is not in the kit's SPICE netlist")
-        connections = {}
-        for pin, bit in pins.items():
-            if bit is not None:
-                connections[pin] = node_of(bit)
-        missing = [pin for pin in cell_pins[cell] if pin not in SUPPLIES and pin not in connections]
-        if missing:
-            if directions_of is None:
-                used_cells = {item[0] for item in module.instances}
-                directions_of = read_pin_directions(liberty_path, used_cells)
-            for pin in missing:
-                direction = directions_of.get(cell, {}).get(pin)
-                if direction != "output":
-                    raise NetlistError(f"input {pin} of {instance} ({cell}) is not connected")
-                label = spice_name(f"nc_{instance}_{pin}")
-                while label in used:
-                    label += "_"
-                used.add(label)
-                connections[pin] = label
-        place(cell, instance, connections)
-
-    # ties and port buffers
-    for index, item in enumerate(extra):
-        if item[0] == "tie":
-            cell, pin = TIE_CELLS[item[1]]
-            place(cell, f"tie_{index}", {pin: item[2]})
-        else:
-            cell, pin_in, pin_out = BUFFER_CELL
-            place(cell, f"join_{item[2]}", {pin_in: item[1], pin_out: item[2]})
-
-    header = f".subckt {module.name} {' '.join(port_names)} {' '.join(SUPPLIES)}"
-    return "\n".join([header] + lines + [f".ends {module.name}"]) + "\n"
+    return name, [f".subckt {name} {' '.join(pins + list(SUPPLIES))}"] + rows + [f".ends {name}"]
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("netlist", help="Yosys gate netlist (write_verilog -noattr)")
-    parser.add_argument("-o", "--output", required=True, help="SPICE file to write")
-    parser.add_argument("--top", help="module to convert, when the file holds several")
-    parser.add_argument("--cells", default=str(DEFAULT_CELLS), help="kit cell SPICE netlist")
-    parser.add_argument("--liberty", default=str(DEFAULT_LIBERTY), help="kit Liberty file, for pin directions")
+    parser.add_argument("netlist", help="netlist from Yosys write_spice")
+    parser.add_argument("--cells", required=True, help="blackbox headers of the cells, from write_verilog -blackboxes")
+    parser.add_argument("--kit", default=str(KIT_CELLS), help="the kit's standard-cell SPICE netlist")
+    parser.add_argument("-o", "--output", required=True)
     args = parser.parse_args(argv)
 
+    output = Path(args.output)
     try:
-        module = read_verilog(args.netlist, args.top)
-        cell_pins = read_cell_pins(args.cells)
-        body = convert(module, cell_pins, args.liberty)
+        name, lines = finish(read_text(args.netlist, "netlist"), yosys_pins(args.cells), kit_pins(args.kit))
     except NetlistError as error:
         print(f"spice_netlist: error: {args.netlist}: {error}", file=sys.stderr)
+        output.unlink(missing_ok=True)
         return 1
 
-    title = f"* {module.name}, converted from {args.netlist} by synth/spice_netlist.py\n"
-    output = Path(args.output)
     output.parent.mkdir(parents=True, exist_ok=True)
-    output.write_text(title + body)
+    title = f"* {name}, from Yosys write_spice with joins merged and supplies added"
+    output.write_text("\n".join([title] + lines) + "\n")
     return 0
 
 

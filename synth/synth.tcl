@@ -29,3 +29,14 @@ yosys select -count t:sg13g2_df*
 yosys select -assert-max 30 t:sg13g2_df*
 
 yosys write_verilog -noattr -noexpr -nohex -nodec $out/sar_ctrl.v
+
+# write_spice gives the top module no subcircuit line, so it is no longer marked top
+yosys setattr -mod -unset top sar_ctrl
+yosys write_spice -big_endian -neg VSS -pos VDD $out/sar_ctrl_yosys.spice
+
+# write_spice orders cell pins as Yosys holds them, which is not the kit's order,
+# so the headers of the cells used are kept for synth/spice_netlist.py
+yosys logger -nowarn {Ignoring boxed module}
+yosys select =sar_ctrl/c:* %M
+yosys write_verilog -blackboxes -noattr -selected $out/sar_ctrl_cells.v
+yosys select -clear

@@ -2,66 +2,70 @@ import subprocess
 import sys
 from pathlib import Path
 
+import pytest
+
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "synth" / "spice_netlist.py"
 CASES = ROOT / "tests" / "cases"
+CELLS = CASES / "spice_netlist_cells.v"
+
+TOGGLE = """.SUBCKT toggle CLK RST_N EN Q Y.1 Y.0
+X0 state Y.1 sg13g2_inv_1
+X1 EN state 3 sg13g2_xor2_1
+X2 CLK 3 state RST_N sg13g2_dfrbpq_1
+{extra}
+.ENDS toggle
+"""
 
 
-def convert(netlist, output):
-    return subprocess.run([sys.executable, str(SCRIPT), str(netlist), "-o", str(output)],
+def convert(netlist, output, cells=CELLS):
+    return subprocess.run([sys.executable, str(SCRIPT), str(netlist), "--cells", str(cells), "-o", str(output)],
                           capture_output=True, text=True)
 
 
-def instances(text):
-    return {line.split()[0]: line.split()[1:] for line in text.splitlines() if line.startswith("X")}
-
-
-def test_pin_order_and_supplies(tmp_path):
+def test_joins_merged_in_kit_order(tmp_path):
     output = tmp_path / "toggle.spice"
-    result = convert(CASES / "spice_netlist_joins.v", output)
+    result = convert(CASES / "spice_netlist_joins.spice", output)
     assert result.returncode == 0, result.stderr
-    text = output.read_text()
-    assert ".subckt toggle CLK RST_N EN Q Y_1 Y_0 Z LO VDD VSS" in text.splitlines()
-
-    # kit order is Q Q_N CLK D RESET_B VDD VSS, and the unused Q_N gets its own node
-    flop = instances(text)["X_3_"]
-    assert flop[0] == "Q"
-    assert flop[1] not in ("Q", "Y_0", "VDD", "VSS")
-    assert flop[2:] == ["CLK", "Y_0", "RST_N", "VDD", "VSS", "sg13g2_dfrbp_1"]
-
-    for row in instances(text).values():
-        assert row[-3:-1] == ["VDD", "VSS"]
+    assert output.read_text().splitlines()[1:] == [
+        ".subckt toggle CLK RST_N EN Q Y_1 Y_0 VDD VSS",
+        "X0 Y_1 Q VDD VSS sg13g2_inv_1",
+        "X1 Y_0 EN Q VDD VSS sg13g2_xor2_1",
+        "X2 Q CLK Y_0 RST_N VDD VSS sg13g2_dfrbpq_1",
+        "X3 n5 EN VDD VSS sg13g2_inv_1",
+        "X4 n6 n5 VDD VDD VSS sg13g2_xor2_1",
+        ".ends toggle",
+    ]
 
 
-def test_joins_merged(tmp_path):
+def test_garbled_line_fails(tmp_path):
     output = tmp_path / "toggle.spice"
-    assert convert(CASES / "spice_netlist_joins.v", output).returncode == 0
-    text = output.read_text()
-    rows = instances(text)
-    assert not any(line.split()[0][0] in "Vv" for line in text.splitlines() if line.strip())
-
-    # _0_, _1_ and Y[0] are one node named after the port
-    assert rows["X_4_"] == ["Y_0", "EN", "Q", "VDD", "VSS", "sg13g2_xor2_1"]
-    assert rows["X_5_"] == ["Y_1", "Q", "VDD", "VSS", "sg13g2_inv_1"]
-
-    # a port joined to a port is driven through a buffer, a constant through a tie cell
-    buffers = [row for row in rows.values() if row[-1] == "sg13g2_buf_1"]
-    assert buffers == [["Z", "Y_0", "VDD", "VSS", "sg13g2_buf_1"]]
-    ties = [row for row in rows.values() if row[-1] == "sg13g2_tielo"]
-    assert ties == [["LO", "VDD", "VSS", "sg13g2_tielo"]]
-
-
-def test_missing_input_fails(tmp_path):
-    output = tmp_path / "out.spice"
-    result = convert(CASES / "spice_netlist_absent.v", output)
+    output.write_text("stale")
+    result = convert(CASES / "spice_netlist_garbled.spice", output)
     assert result.returncode == 1
-    assert "cannot read" in result.stderr
+    assert "line 6: cannot read" in result.stderr
     assert not output.exists()
 
 
-def test_garbled_input_fails(tmp_path):
-    output = tmp_path / "out.spice"
-    result = convert(CASES / "spice_netlist_garbled.v", output)
+@pytest.mark.parametrize("extra, message", [
+    ("V0 3 Y.0 DC 0\nV1 Y.0 3 DC 0", "loop"),
+    ("V0 VSS Y.0 DC 0", "Y.0 joined to supply VSS"),
+    ("V0 Q Y.0 DC 0", "ports Q and Y.0 are joined"),
+    ("V0 3 Y.0 DC 1", "cannot read"),
+    ("X3 EN sg13g2_inv_1", "X3 connects 1 pins, sg13g2_inv_1 has 2"),
+    ("X3 EN 5 nokit_inv_1", "cell nokit_inv_1 is not in the kit"),
+    ("X3 EN 5 sg13g2_buf_1", "no pin order for cell sg13g2_buf_1"),
+    ("X0 EN 5 sg13g2_inv_1", "X0 appears twice"),
+])
+def test_bad_input_fails(tmp_path, extra, message):
+    netlist = tmp_path / "toggle_yosys.spice"
+    netlist.write_text(TOGGLE.format(extra=extra))
+    result = convert(netlist, tmp_path / "toggle.spice")
     assert result.returncode == 1
-    assert "error" in result.stderr and "line 9" in result.stderr
-    assert not output.exists()
+    assert message in result.stderr
+
+
+def test_missing_cells_file_fails(tmp_path):
+    result = convert(CASES / "spice_netlist_joins.spice", tmp_path / "toggle.spice", tmp_path / "absent.v")
+    assert result.returncode == 1
+    assert "cannot read cell headers" in result.stderr

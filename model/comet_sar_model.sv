@@ -1,0 +1,361 @@
+`timescale 1ns/1ps
+
+// One half of the array as charge on its top plate. q(v) is the plate's
+// charge against its voltage while it floats, taken from the front-end run,
+// so that a switched bit removes a fixed charge and the plate settles where
+// q(top) = q(held) - switched charge + leaked charge.
+module comet_sar_half_model #(parameter string SIDE = "p") (
+  input real        vin,
+  input logic       track,
+  input logic [8:0] sw,
+  input logic [15:0] trim,
+  output real       top
+);
+
+  localparam int MAX_POINTS = 32;
+
+  // parameters, ideal until a file is read
+  int  charge_count = 2;
+  real charge_grid [MAX_POINTS];
+  real charge [MAX_POINTS];
+  int  sampled_count = 2;
+  real sampled_in [MAX_POINTS];
+  real sampled_top [MAX_POINTS];
+  real bit_charge [9];
+  real trim_charge [16];
+  real leak_base = 0.0;
+  real leak_conductance = 0.0;
+  real ktc_sigma = 0.0;
+
+  // state of the floating plate
+  real held_charge = 0.0;
+  real leaked = 0.0;
+  real last_update = 0.0;
+  bit  floating = 0;
+  int  seed = 1;
+  bit  noisy = 0;
+
+  // piecewise-linear tables, extended along their end segments
+  function automatic real plate_charge(input real volts);
+    int index;
+    index = 1;
+    while (index < charge_count - 1 && volts > charge_grid[index]) index++;
+    return charge[index - 1] + (charge[index] - charge[index - 1])
+           * (volts - charge_grid[index - 1]) / (charge_grid[index] - charge_grid[index - 1]);
+  endfunction
+
+  function automatic real plate_voltage(input real value);
+    int index;
+    index = 1;
+    while (index < charge_count - 1 && value > charge[index]) index++;
+    return charge_grid[index - 1] + (charge_grid[index] - charge_grid[index - 1])
+           * (value - charge[index - 1]) / (charge[index] - charge[index - 1]);
+  endfunction
+
+  function automatic real sampled_level(input real volts);
+    int index;
+    index = 1;
+    while (index < sampled_count - 1 && volts > sampled_in[index]) index++;
+    return sampled_top[index - 1] + (sampled_top[index] - sampled_top[index - 1])
+           * (volts - sampled_in[index - 1]) / (sampled_in[index] - sampled_in[index - 1]);
+  endfunction
+
+  // charge a bit moves when its bottom plate falls from VREF to VSS
+  function automatic real switched_charge();
+    real total;
+    total = 0.0;
+    for (int bit_index = 0; bit_index < 9; bit_index++) begin
+      if (sw[bit_index]) begin
+        total += bit_charge[bit_index];
+        if (bit_index >= 5)
+          for (int group = 0; group < 4; group++)
+            if (trim[4 * (bit_index - 5) + group]) total += trim_charge[4 * (bit_index - 5) + group];
+      end
+    end
+    return total;
+  endfunction
+
+  function automatic real gaussian();
+    return $dist_normal(seed, 0, 1000000) / 1.0e6;
+  endfunction
+
+  task automatic load(input string path);
+    int file, count, status;
+    string name;
+    real value;
+    real values [MAX_POINTS];
+    file = $fopen(path, "r");
+    if (file == 0) $fatal(1, "cannot open %s", path);
+    while (!$feof(file)) begin
+      status = $fscanf(file, "%s", name);
+      if (status != 1) break;
+      if (name.substr(0, 0) == "#") begin
+        void'($fgets(name, file));
+        continue;
+      end
+      status = $fscanf(file, "%d", count);
+      if (status != 1 || count < 1 || count > MAX_POINTS) $fatal(1, "%s: bad count for %s", path, name);
+      for (int index = 0; index < count; index++) begin
+        status = $fscanf(file, "%g", value);
+        if (status != 1) $fatal(1, "%s: %s holds fewer than %0d values", path, name, count);
+        values[index] = value;
+      end
+      if (name == "charge_grid") begin
+        charge_count = count;
+        for (int index = 0; index < count; index++) charge_grid[index] = values[index];
+      end else if (name == {"charge_", SIDE}) begin
+        if (count != charge_count) $fatal(1, "%s: %s does not match charge_grid", path, name);
+        for (int index = 0; index < count; index++) charge[index] = values[index];
+      end else if (name == {"sampled_in_", SIDE}) begin
+        sampled_count = count;
+        for (int index = 0; index < count; index++) sampled_in[index] = values[index];
+      end else if (name == {"sampled_top_", SIDE}) begin
+        for (int index = 0; index < count; index++) sampled_top[index] = values[index];
+      end else if (name == {"bit_", SIDE}) begin
+        if (count != 9) $fatal(1, "%s: %s needs 9 values", path, name);
+        for (int index = 0; index < 9; index++) bit_charge[index] = values[index];
+      end else if (name == {"trim_", SIDE}) begin
+        if (count != 16) $fatal(1, "%s: %s needs 16 values", path, name);
+        // the file lists C8's groups first; trim[15:12] drive C8
+        for (int index = 0; index < 16; index++) trim_charge[4 * (3 - index / 4) + index % 4] = values[index];
+      end else if (name == {"leak_", SIDE}) begin
+        leak_base = values[0];
+        leak_conductance = values[1];
+      end else if (name == "noise") begin
+        ktc_sigma = values[0];
+      end
+    end
+    $fclose(file);
+  endtask
+
+  initial begin
+    string path;
+    // ideal array: 512 units of 1/512 V each at VREF = 1 V, code 8 nominal
+    charge_grid[0] = 0.0;
+    charge_grid[1] = 1.0;
+    charge[0] = 0.0;
+    charge[1] = 512.0;
+    sampled_in[0] = 0.0;
+    sampled_in[1] = 1.0;
+    sampled_top[0] = 0.0;
+    sampled_top[1] = 1.0;
+    for (int bit_index = 0; bit_index < 9; bit_index++)
+      bit_charge[bit_index] = (1 << bit_index) - (bit_index >= 5 ? 1.0 : 0.0);
+    for (int index = 0; index < 16; index++) trim_charge[index] = (1 << (index % 4)) / 8.0;
+    if ($value$plusargs("params=%s", path)) load(path);
+    if ($value$plusargs("seed=%d", seed)) seed = seed * 2 + (SIDE == "n");
+    noisy = $test$plusargs("noise");
+  end
+
+  // leakage since the last event, at the plate's present voltage
+  task automatic update_leak();
+    if (floating) leaked += (leak_base + leak_conductance * (vin - top)) * ($realtime - last_update) * 1.0e-9;
+    last_update = $realtime;
+  endtask
+
+  task automatic settle();
+    update_leak();
+    if (floating) top = plate_voltage(held_charge - switched_charge() + leaked);
+    else top = vin;
+  endtask
+
+  always @(negedge track) begin
+    top = sampled_level(vin) + (noisy ? ktc_sigma * gaussian() : 0.0);
+    held_charge = plate_charge(top) + switched_charge();
+    leaked = 0.0;
+    last_update = $realtime;
+    floating = 1;
+  end
+
+  always @(posedge track) begin
+    floating = 0;
+    top = vin;
+  end
+
+  always @(sw or trim) if (floating) settle();
+  always @(vin) if (!floating) top = vin;
+
+  // the comparator reads the plate through this task, so droop is current
+  task automatic refresh();
+    if (floating) settle();
+  endtask
+
+endmodule
+
+
+// Analog front: both halves and the comparator with its SR latch. Offset is
+// interpolated over the common mode, and noise is drawn once per decision.
+module comet_sar_front (
+  input real         vinp,
+  input real         vinn,
+  input logic        track,
+  input logic        track_b,
+  input logic        cmp_clk,
+  input logic [8:0]  swp,
+  input logic [8:0]  swn,
+  input logic [15:0] trim_p,
+  input logic [15:0] trim_n,
+  output logic       cmp_p,
+  output logic       cmp_n
+);
+
+  // the latch resolves this long after the clock edge
+  localparam real DECISION_NS = 5.0;
+  localparam int MAX_POINTS = 8;
+
+  real top_p, top_n;
+  int  offset_count = 1;
+  real offset_cm [MAX_POINTS];
+  real offset [MAX_POINTS];
+  real comparator_sigma = 0.0;
+  int  seed = 7;
+  bit  noisy = 0;
+
+  comet_sar_half_model #(.SIDE("p")) half_p (.vin(vinp), .track(track), .sw(swp), .trim(trim_p), .top(top_p));
+  comet_sar_half_model #(.SIDE("n")) half_n (.vin(vinn), .track(track), .sw(swn), .trim(trim_n), .top(top_n));
+
+  function automatic real offset_at(input real cm);
+    int index;
+    if (offset_count == 1) return offset[0];
+    index = 1;
+    while (index < offset_count - 1 && cm > offset_cm[index]) index++;
+    return offset[index - 1] + (offset[index] - offset[index - 1]) * (cm - offset_cm[index - 1])
+           / (offset_cm[index] - offset_cm[index - 1]);
+  endfunction
+
+  task automatic load(input string path);
+    int file, count, status;
+    string name;
+    real value;
+    real values [MAX_POINTS];
+    file = $fopen(path, "r");
+    if (file == 0) $fatal(1, "cannot open %s", path);
+    while (!$feof(file)) begin
+      status = $fscanf(file, "%s", name);
+      if (status != 1) break;
+      if (name != "offset_cm" && name != "offset" && name != "noise") begin
+        void'($fgets(name, file));
+        continue;
+      end
+      status = $fscanf(file, "%d", count);
+      if (status != 1 || count < 1 || count > MAX_POINTS) $fatal(1, "%s: bad count for %s", path, name);
+      for (int index = 0; index < count; index++) begin
+        status = $fscanf(file, "%g", value);
+        if (status != 1) $fatal(1, "%s: %s holds fewer than %0d values", path, name, count);
+        values[index] = value;
+      end
+      if (name == "offset_cm") for (int index = 0; index < count; index++) offset_cm[index] = values[index];
+      if (name == "offset") begin
+        offset_count = count;
+        for (int index = 0; index < count; index++) offset[index] = values[index];
+      end
+      if (name == "noise") comparator_sigma = values[1];
+    end
+    $fclose(file);
+  endtask
+
+  initial begin
+    string path;
+    offset[0] = 0.0;
+    offset_cm[0] = 0.5;
+    cmp_p = 1'b0;
+    cmp_n = 1'b1;
+    if ($value$plusargs("params=%s", path)) load(path);
+    if ($value$plusargs("seed=%d", seed)) seed = seed * 2 + 7;
+    noisy = $test$plusargs("noise");
+  end
+
+  always @(posedge cmp_clk) begin
+    real difference, common;
+    bit decision;
+    half_p.refresh();
+    half_n.refresh();
+    common = 0.5 * (top_p + top_n);
+    difference = top_p - top_n + offset_at(common);
+    if (noisy) difference += comparator_sigma * $dist_normal(seed, 0, 1000000) / 1.0e6;
+    decision = difference > 0.0;
+    #(DECISION_NS);
+    cmp_p = decision;
+    cmp_n = !decision;
+  end
+
+endmodule
+
+
+// The SAR sequence of sar_ctrl: state 0 tracks, states 1 to 10 compare on the
+// rising edge and register on the falling edge, state 11 presents the code.
+module comet_sar_sequence (
+  input  logic       CLK,
+  input  logic       RST_N,
+  input  logic       CMP_P,
+  input  logic       CMP_N,
+  output logic       TRACK,
+  output logic       TRACK_B,
+  output logic       CMP_CLK,
+  output logic [8:0] SWP,
+  output logic [8:0] SWN,
+  output logic [9:0] DOUT,
+  output logic       VALID
+);
+
+  int  state;
+  wire decision = CMP_P & ~CMP_N;
+
+  always @(negedge CLK or negedge RST_N) begin
+    if (!RST_N) begin
+      state <= 0;
+      SWP   <= '0;
+      SWN   <= '0;
+      DOUT  <= '0;
+      VALID <= 1'b0;
+    end else if (state == 0) begin
+      state <= 1;
+    end else if (state <= 9) begin
+      if (decision) SWP[9 - state] <= 1'b1;
+      else SWN[9 - state] <= 1'b1;
+      state <= state + 1;
+    end else if (state == 10) begin
+      DOUT  <= {SWP, decision};
+      SWP   <= '0;
+      SWN   <= '0;
+      VALID <= 1'b1;
+      state <= 11;
+    end else begin
+      VALID <= 1'b0;
+      state <= 0;
+    end
+  end
+
+  assign TRACK   = state == 0;
+  assign TRACK_B = !TRACK;
+  assign CMP_CLK = CLK && state >= 1 && state <= 10;
+
+endmodule
+
+
+// comet_sar with its macro pins; VREF is 1.0 V in the front-end parameters
+module comet_sar_model (
+  input  real        VINP,
+  input  real        VINN,
+  input  logic       CLK,
+  input  logic       RST_N,
+  input  logic [15:0] TRIM_P,
+  input  logic [15:0] TRIM_N,
+  output logic [9:0] DOUT,
+  output logic       VALID
+);
+
+  logic       track, track_b, cmp_clk, cmp_p, cmp_n;
+  logic [8:0] swp, swn;
+
+  comet_sar_front front (
+    .vinp(VINP), .vinn(VINN), .track(track), .track_b(track_b), .cmp_clk(cmp_clk),
+    .swp(swp), .swn(swn), .trim_p(TRIM_P), .trim_n(TRIM_N), .cmp_p(cmp_p), .cmp_n(cmp_n)
+  );
+
+  comet_sar_sequence control (
+    .CLK(CLK), .RST_N(RST_N), .CMP_P(cmp_p), .CMP_N(cmp_n), .TRACK(track), .TRACK_B(track_b),
+    .CMP_CLK(cmp_clk), .SWP(swp), .SWN(swn), .DOUT(DOUT), .VALID(VALID)
+  );
+
+endmodule

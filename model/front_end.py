@@ -1,0 +1,369 @@
+"""Front-end parameters of comet_sar for the real-number model, from transistor runs.
+
+Runs benches/front_end.sp (both halves of comet_sar_half and the comparator),
+benches/front_end_offset.sp and benches/front_end_noise.sp under a corner
+header and netlist, and writes the parameter file that
+model/comet_sar_model.sv reads.
+"""
+
+import argparse
+import bisect
+import math
+import os
+import sys
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "python"))
+
+from comet_sar import spicerun  # noqa: E402
+from comet_sar.spicerun import SpiceError  # noqa: E402
+
+NS = 1e-9
+VREF = 1.0
+TRIMMED = (8, 7, 6, 5)
+PLAIN = (4, 3, 2, 1, 0)
+STEP_CODES = (0, 15)
+SETTLE_NS = 160.0
+SAMPLE_LEVELS = [0.1 * index for index in range(11)]
+CHARGE_GRID = [0.05 * index for index in range(22)]
+OFFSET_COMMON_MODES = (0.05, 0.15, 0.25, 0.375, 0.5)
+STEP_LEVEL = 0.6
+HALVES = ("p", "n")
+
+
+class Stimulus:
+    """PWL sources of the front-end deck, built slot by slot, with the times to read."""
+
+    def __init__(self):
+        self.points = {}
+        self.reads = {"sweep": None, "sample": [], "step": [], "droop": []}
+        self.time = 0.0
+
+    def set(self, name, time, value, edge=1.0):
+        points = self.points.setdefault(name, [(0.0, 0.0)])
+        last_time, last_value = points[-1]
+        if value == last_value:
+            return
+        start = max(time, last_time + 0.1)
+        points.append((start, last_value))
+        points.append((start + edge, value))
+
+    def track(self, start, level, length=400.0):
+        self.set("vin_src", start, level, edge=10.0)
+        self.set("track_src", start, 1.0)
+        self.set("track_src", start + length, 0.0)
+        return start + length
+
+    def source_line(self, name, vdd):
+        scale = 1.0 if name in ("vin_src", "sweep_src") else vdd
+        points = self.points.get(name, [(0.0, 0.0)])
+        pairs = " ".join(f"{time:.1f}n {value * scale:.6g}" for time, value in points)
+        return f"v{name} {name} 0 pwl({pairs})"
+
+
+def build_stimulus(weights_only=False):
+    """Stimulus of the front-end deck; weights_only leaves out the sampled levels and droop."""
+    stimulus = Stimulus()
+    names = ["vin_src", "track_src", "sweep_ctl", "sweep_src"]
+    names += [f"sw{bit}_src" for bit in range(9)] + [f"trim{pin}_src" for pin in range(16)]
+    for name in names:
+        stimulus.points[name] = [(0.0, 0.0)]
+
+    # charge sweep: sampled at 0 V, then ramped with the sample switches off
+    # Tracking and the bench switch start on, so that no node floats at the
+    # operating point.
+    stimulus.points["track_src"] = [(0.0, 1.0)]
+    stimulus.points["sweep_ctl"] = [(0.0, 1.0)]
+    stimulus.track(0.0, 0.0, length=200.0)
+    stimulus.set("sweep_src", 220.0, CHARGE_GRID[-1] + 0.02, edge=500.0)
+    stimulus.set("sweep_ctl", 760.0, 0.0, edge=0.1)
+    stimulus.reads["sweep"] = (210.0, 740.0)
+    time = 780.0
+
+    # sampled level against the input
+    if not weights_only:
+        for level in SAMPLE_LEVELS:
+            end = stimulus.track(time, level, length=200.0)
+            stimulus.reads["sample"].append((level, end - 1.0, end + 40.0))
+            time += 260.0
+
+    # bit and trim steps from a plate sampled at STEP_LEVEL; each step goes down
+    # and back, so that droop cancels in the mean of the two
+    time = stimulus.track(time, STEP_LEVEL, length=200.0) + 20.0
+    steps = [(bit, code) for bit in TRIMMED for code in STEP_CODES] + [(bit, 0) for bit in PLAIN]
+    for bit, code in steps:
+        if bit in TRIMMED:
+            base = 4 * (bit - 5)
+            for group in range(4):
+                stimulus.set(f"trim{base + group}_src", time - 15.0, float((code >> group) & 1))
+        stimulus.set(f"sw{bit}_src", time, 1.0)
+        stimulus.set(f"sw{bit}_src", time + SETTLE_NS, 0.0)
+        stimulus.reads["step"].append((bit, code, time - 5.0, time + SETTLE_NS - 5.0, time + 2 * SETTLE_NS - 5.0))
+        time += 2 * SETTLE_NS
+    for pin in range(16):
+        stimulus.set(f"trim{pin}_src", time, 0.0)
+    time += 20.0
+
+    # droop: held at the input, then held 0.47 V below it
+    if not weights_only:
+        end = stimulus.track(time, 0.5, length=200.0)
+        stimulus.reads["droop"].append((end + 50.0, end + 650.0))
+        time = end + 700.0
+        end = stimulus.track(time, 0.9, length=200.0)
+        stimulus.set("sw8_src", end + 20.0, 1.0)
+        stimulus.set("sw8_src", end + 850.0, 0.0)
+        stimulus.reads["droop"].append((end + 200.0, end + 800.0))
+        time = end + 900.0
+    stimulus.stop = time
+    return stimulus
+
+
+def interpolate(xs, ys, x):
+    if x <= xs[0]:
+        index = 1
+    elif x >= xs[-1]:
+        index = len(xs) - 1
+    else:
+        index = bisect.bisect_right(xs, x)
+    x0, x1, y0, y1 = xs[index - 1], xs[index], ys[index - 1], ys[index]
+    return y0 + (y1 - y0) * (x - x0) / (x1 - x0)
+
+
+def charge_table(times, top, current, window):
+    """Charge into the top plate against its voltage, from the ramp's current."""
+    start, stop = (edge * NS for edge in window)
+    volts, charge = [], []
+    total = 0.0
+    for index in range(1, len(times)):
+        if times[index] < start or times[index] > stop:
+            continue
+        total += 0.5 * (current[index] + current[index - 1]) * (times[index] - times[index - 1])
+        volts.append(top[index])
+        charge.append(total)
+    if not volts:
+        raise SpiceError("the charge sweep holds no points")
+    for low, high in zip(volts, volts[1:]):
+        if high < low - 1e-4:
+            raise SpiceError("the top plate does not rise monotonically during the charge sweep")
+    if volts[0] > CHARGE_GRID[0] + 0.01 or volts[-1] < CHARGE_GRID[-1]:
+        raise SpiceError(f"the charge sweep spans {volts[0]:.3f} to {volts[-1]:.3f} V, "
+                         f"not {CHARGE_GRID[0]} to {CHARGE_GRID[-1]} V")
+    # ngspice may repeat a voltage on flat steps; keep the last point of each
+    keep_v, keep_q = [], []
+    for volt, value in zip(volts, charge):
+        if keep_v and volt <= keep_v[-1]:
+            keep_v[-1], keep_q[-1] = max(volt, keep_v[-1]), value
+            continue
+        keep_v.append(volt)
+        keep_q.append(value)
+    base = interpolate(keep_v, keep_q, CHARGE_GRID[0])
+    return [interpolate(keep_v, keep_q, volt) - base for volt in CHARGE_GRID]
+
+
+def at(times, values, time_ns):
+    return interpolate(times, values, time_ns * NS)
+
+
+def extract(stimulus, times, waves):
+    """Model parameters of both halves from the front-end waveforms."""
+    top = {"p": waves[0], "n": waves[1]}
+    current = {"p": waves[2], "n": waves[3]}
+    vin = {"p": waves[4], "n": waves[5]}
+    halves = {}
+    for half in HALVES:
+        charge = charge_table(times, top[half], current[half], stimulus.reads["sweep"])
+
+        def plate_charge(volts):
+            return interpolate(CHARGE_GRID, charge, volts)
+
+        sampled = []
+        for _, read_in, read_top in stimulus.reads["sample"]:
+            sampled.append((at(times, vin[half], read_in), at(times, top[half], read_top)))
+
+        steps = {}
+        for bit, code, before, after, back in stimulus.reads["step"]:
+            v_before, v_after, v_back = (at(times, top[half], moment) for moment in (before, after, back))
+            steps[(bit, code)] = 0.5 * ((plate_charge(v_before) - plate_charge(v_after))
+                                        + (plate_charge(v_back) - plate_charge(v_after)))
+        bits = [steps[(bit, 0)] for bit in range(9)]
+
+        # The groups hold 1, 2, 4 and 8 units behind one coupling capacitor, so
+        # they split the full-code step in that ratio. Their own unit mismatch
+        # moves a group by under 0.01 of a unit and is left out.
+        trims = []
+        for bit in TRIMMED:
+            full = steps[(bit, 15)] - steps[(bit, 0)]
+            trims.append([full * (1 << group) / 15.0 for group in range(4)])
+        unit = sum(bits[bit] for bit in PLAIN) / 31.0
+
+        leak_base = conductance = 0.0
+        if stimulus.reads["droop"]:
+            droop = []
+            for start, stop in stimulus.reads["droop"]:
+                v_start, v_stop = at(times, top[half], start), at(times, top[half], stop)
+                slope = (v_stop - v_start) / ((stop - start) * NS)
+                level = 0.5 * (v_start + v_stop)
+                step = 0.01
+                capacitance = (plate_charge(level + step) - plate_charge(level - step)) / (2 * step)
+                droop.append((at(times, vin[half], stop), level, capacitance * slope))
+            (vin0, top0, leak0), (vin1, top1, leak1) = droop
+            conductance = (leak1 - leak0) / ((vin1 - top1) - (vin0 - top0))
+            leak_base = leak0 - conductance * (vin0 - top0)
+
+        halves[half] = {"charge": charge, "sampled": sampled, "bits": bits, "trims": trims, "unit": unit,
+                        "leak_base": leak_base, "leak_conductance": conductance}
+    return halves
+
+
+def run_array(folder, header_text, netlist, weights_only=False):
+    stimulus = build_stimulus(weights_only)
+    vdd = float(next(line.split("=")[1] for line in header_text.splitlines()
+                     if line.startswith(".param vdd=")))
+    sources = [stimulus.source_line(name_, vdd) for name_ in sorted(stimulus.points)]
+    sources.append(f".param tstop={stimulus.stop:.1f}n tmax=20n")
+    os.makedirs(folder, exist_ok=True)
+    with open(os.path.join(folder, "stimulus.inc"), "w") as handle:
+        handle.write("\n".join(sources) + "\n")
+    body = spicerun.deck_body("benches/front_end.sp")
+    spicerun.run_deck(folder, "front_end", "comet_sar front end", header_text,
+                      [netlist, spicerun.stdcell_netlist()], body)
+    times, waves = spicerun.read_waves(os.path.join(folder, "front_end_waves.txt"), 6)
+    return extract(stimulus, times, waves)
+
+
+def grid_source(edges_ns, length_ns=6.0, step_ns=0.2):
+    """A PWL source with a corner every step_ns for length_ns after each edge."""
+    points = ["0 0"]
+    for edge in edges_ns:
+        count = int(round(length_ns / step_ns))
+        for index in range(count + 1):
+            points.append(f"{edge + index * step_ns:.2f}n {index % 2}")
+    return "vgrid grid 0 pwl(" + " ".join(points) + ")"
+
+
+def run_offset(folder, header_text, netlist):
+    os.makedirs(folder, exist_ok=True)
+    edges = [10.0 + 40.0 * index for index in range(8 * len(OFFSET_COMMON_MODES))]
+    with open(os.path.join(folder, "grid.inc"), "w") as handle:
+        handle.write(grid_source(edges) + "\n")
+    body = spicerun.deck_body("benches/front_end_offset.sp")
+    log = spicerun.run_deck(folder, "front_end_offset", "comet_sar comparator offset", header_text,
+                            [netlist, spicerun.stdcell_netlist()], body)
+    names = [f"offset_{index}" for index in range(len(OFFSET_COMMON_MODES))]
+    figures = read_figures(log, names + ["t_int_ns", "v_trip"])
+    return [figures[name] for name in names], figures["t_int_ns"], figures["v_trip"]
+
+
+def read_figures(log, names):
+    figures = {}
+    for line in log.splitlines():
+        fields = line.replace("=", " ").split()
+        if len(fields) == 2 and fields[0] in names:
+            figures[fields[0]] = float(fields[1])
+    missing = [name for name in names if name not in figures or not math.isfinite(figures[name])]
+    if missing:
+        raise SpiceError("not printed: " + " ".join(missing))
+    return figures
+
+
+def run_noise(folder, header_text, netlist, t_int_ns, v_trip):
+    overrides = {"vcm": OFFSET_COMMON_MODES[0], "vhold": f"{v_trip / 2:.6g}", "tint": f"{t_int_ns:.6g}n"}
+    log = spicerun.run_deck(folder, "front_end_noise", "comet_sar noise estimates", header_text,
+                            [netlist, spicerun.stdcell_netlist()],
+                            spicerun.deck_body("benches/front_end_noise.sp", overrides))
+    figures = read_figures(log, ["ktc_uv", "comparator_uv"])
+    if figures["ktc_uv"] <= 0 or figures["comparator_uv"] <= 0:
+        raise SpiceError(f"noise estimates {figures} are not positive")
+    return figures["ktc_uv"], figures["comparator_uv"]
+
+
+def write_parameters(path, halves, offsets, ktc_uv, comparator_uv, label):
+    """Plain text that the model reads with $fscanf: names, counts and values."""
+    lines = [f"# comet_sar model parameters, {label}"]
+    lines.append(f"charge_grid {len(CHARGE_GRID)} " + " ".join(f"{v:.6g}" for v in CHARGE_GRID))
+    for half in HALVES:
+        values = halves[half]
+        lines.append(f"charge_{half} {len(values['charge'])} " + " ".join(f"{q:.9e}" for q in values["charge"]))
+        lines.append(f"sampled_in_{half} {len(values['sampled'])} " + " ".join(f"{v:.7f}" for v, _ in values["sampled"]))
+        lines.append(f"sampled_top_{half} {len(values['sampled'])} " + " ".join(f"{v:.7f}" for _, v in values["sampled"]))
+        lines.append(f"bit_{half} 9 " + " ".join(f"{q:.9e}" for q in values["bits"]))
+        lines.append(f"trim_{half} 16 " + " ".join(f"{q:.9e}" for groups in values["trims"] for q in groups))
+        lines.append(f"leak_{half} 2 {values['leak_base']:.6e} {values['leak_conductance']:.6e}")
+    lines.append(f"offset_cm {len(OFFSET_COMMON_MODES)} " + " ".join(f"{v:.4f}" for v in OFFSET_COMMON_MODES))
+    lines.append(f"offset {len(offsets)} " + " ".join(f"{v:.6e}" for v in offsets))
+    lines.append(f"noise 2 {ktc_uv * 1e-6:.6e} {comparator_uv * 1e-6:.6e}")
+    with open(path, "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+
+
+def summary(halves, offsets, ktc_uv, comparator_uv):
+    lines = []
+    for half in HALVES:
+        values = halves[half]
+        unit = values["unit"]
+        total = values["charge"][-1] / (CHARGE_GRID[-1] - CHARGE_GRID[0])
+        bits = " ".join(f"{q / unit:.3f}" for q in values["bits"][::-1])
+        lines.append(f"# half {half}: unit {unit / VREF * 1e15:.3f} fF, top plate {total * 1e15:.1f} fF, "
+                     f"bits C8..C0 at trim 0 {bits} units")
+        ranges = " ".join(f"C{bit} {sum(groups) / unit:.3f}" for bit, groups in zip(TRIMMED, values["trims"]))
+        lines.append(f"#   trim from code 0 to 15: {ranges} units")
+        injection = [top - vin for vin, top in values["sampled"]]
+        lines.append(f"#   sampled level minus input {min(injection) * 1e3:+.3f} to {max(injection) * 1e3:+.3f} mV, "
+                     f"leak {values['leak_base']:.3e} A + {values['leak_conductance']:.3e} S x (vin - top)")
+    lines.append("# comparator offset " + " ".join(f"{v * 1e3:+.3f}" for v in offsets)
+                 + " mV at " + " ".join(f"{v:g}" for v in OFFSET_COMMON_MODES) + " V")
+    lines.append("# noise estimates from .noise: "
+                 f"kT/C {ktc_uv:.1f} uV per half, comparator {comparator_uv:.1f} uV input-referred")
+    return lines
+
+
+class FrontEnd:
+    """Front-end results of one corner and sample, and their parameter file."""
+
+    def __init__(self, folder, header_text, netlist, label):
+        self.label = label
+        self.halves = run_array(os.path.join(folder, "array"), header_text, netlist)
+        self.offsets, t_int_ns, v_trip = run_offset(os.path.join(folder, "offset"), header_text, netlist)
+        self.ktc_uv, self.comparator_uv = run_noise(os.path.join(folder, "noise"), header_text, netlist,
+                                                    t_int_ns, v_trip)
+        self.path = os.path.join(folder, "parameters.txt")
+        write_parameters(self.path, self.halves, self.offsets, self.ktc_uv, self.comparator_uv, label)
+
+    def summary(self):
+        return summary(self.halves, self.offsets, self.ktc_uv, self.comparator_uv)
+
+    def with_weights(self, folder, header_text, netlist, label):
+        """A parameter file whose weights and charge come from another supply and temperature."""
+        halves = run_array(os.path.join(folder, "array"), header_text, netlist, weights_only=True)
+        for half in HALVES:
+            halves[half]["sampled"] = self.halves[half]["sampled"]
+            halves[half]["leak_base"] = self.halves[half]["leak_base"]
+            halves[half]["leak_conductance"] = self.halves[half]["leak_conductance"]
+        path = os.path.join(folder, "parameters.txt")
+        write_parameters(path, halves, self.offsets, self.ktc_uv, self.comparator_uv,
+                         f"{label}; sampled level, leakage, offset and noise of {self.label}")
+        return path, halves
+
+
+def main(argv):
+    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    parser.add_argument("--folder", help="work folder (default $SIGNOFF_DIR/front_end)")
+    parser.add_argument("--vdd", type=float, help="supply other than the corner's")
+    parser.add_argument("--temp", type=float, help="temperature other than the corner's")
+    args = parser.parse_args(argv)
+    try:
+        corner = spicerun.corner_environment()
+        folder = os.path.abspath(args.folder or os.path.join(corner["dir"], "front_end"))
+        header = spicerun.header_at(corner["header"], args.vdd, args.temp)
+        label = f"corner {corner['corner']}, sample {corner['seed'] or 'nominal'}"
+        front = FrontEnd(folder, header, corner["netlist"], label)
+    except (SpiceError, OSError, ValueError, StopIteration) as error:
+        print(f"front end: {error}", file=sys.stderr)
+        return 1
+    print("\n".join(front.summary()))
+    print(f"# parameters in {front.path}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
