@@ -7,7 +7,7 @@ CELLS := sample_switch comparator plate_driver trim_driver trim_reset
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all netlists synth layout test pytest logic flow model-samples signoff convert-tt convert-smoke convert-standin standin-all repro-nan crossings comparator-offset plots clean
+.PHONY: all netlists synth layout test pytest logic flow model-samples signoff convert-tt convert-smoke convert-standin standin-all repro-nan crossings comparator-offset decision-curve plots clean
 
 all: netlists synth layout
 
@@ -105,9 +105,20 @@ comparator-offset: all
 repro-nan: all
 	signoff sim signoff/comet_sar.toml logic_nan --corner ss_cold
 
+# comparator decision at five common modes and each corner, for the datasheet
+decision-curve: all
+	for corner in tt ss_cold ff_hot; do \
+	  signoff sim signoff/comet_sar.toml compare --corner $$corner --at vcm=0.05,0.15,0.25,0.375,0.5 \
+	    --out build/decision/$$corner || exit 1; \
+	done
+
+# the datasheet's curves, from the last whole signoff run and make decision-curve
 plots: all
-	python3 doc/plots/plot_conversion.py
+	python3 doc/plots/plot_conversion.py --waves build/signoff/comet_sar/spec/convert/tt/convert_waves.txt
 	python3 doc/plots/plot_layout.py
+	python3 doc/plots/plot_linearity.py
+	python3 doc/plots/plot_power.py
+	python3 doc/plots/plot_decision.py
 
 clean:
 	rm -rf build

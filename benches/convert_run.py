@@ -42,7 +42,7 @@ def model_codes(folder, corner, inputs):
     front = front_end.FrontEnd(os.path.join(folder, "front_end"), spicerun.header_at(corner["header"]),
                                corner["netlist"], label)
     model = Model(os.path.join(folder, "model"))
-    listing = os.path.join(folder, "model", "inputs.txt")
+    listing = os.path.join(folder, "model", "inputs.in")
     with open(listing, "w") as handle:
         handle.write("\n".join(f"{value:.9f}" for value in inputs) + "\n")
     lines = model.run("inputs", front.path, ["+mode=inputs", f"+in={listing}",

@@ -67,6 +67,10 @@ ssweep_n sweep_n top_n sweep_ctl 0 bench_switch
 .model bench_switch sw vt=0.5 vh=0.1 ron=10 roff=1e15
 
 .save v(top_p) v(top_n) i(vsweep_p) i(vsweep_n) v(vin_p) v(vin_n)
+* trim nodes start at VREF, as after tracking, so that the operating point
+* holds even where they float
+.ic v(xhalf_p.x3)={vref} v(xhalf_p.x2)={vref} v(xhalf_p.x1)={vref} v(xhalf_p.x0)={vref}
+.ic v(xhalf_n.x3)={vref} v(xhalf_n.x2)={vref} v(xhalf_n.x1)={vref} v(xhalf_n.x0)={vref}
 .tran 10n {tstop} 0 {tmax}
 
 .control

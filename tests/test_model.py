@@ -1,0 +1,142 @@
+import math
+import os
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "model"))
+
+import run_model  # noqa: E402
+
+LSB = 2.0 / 1024
+UNIT = 1.0
+
+
+def parameters(path, offset=0.0, bit_p=None, bit_n=None, trim_p=None):
+    """An ideal front end in the front-end bench's format, with chosen changes."""
+    bits = [float((1 << index) - (1 if index >= 5 else 0)) * UNIT for index in range(9)]
+    groups = [UNIT * (1 << group) / 8 for group in range(4)] * 4
+    lines = ["# ideal front end with planted steps",
+             "charge_grid 2 0 1",
+             f"offset_cm 2 0.05 0.5",
+             f"offset 2 {offset:.9e} {offset:.9e}",
+             "noise 2 0 0"]
+    for half, changed, trims in (("p", bit_p, trim_p), ("n", bit_n, None)):
+        values = list(bits)
+        for index, step in (changed or {}).items():
+            values[index] += step
+        trim_values = trims if trims is not None else groups
+        lines += [f"charge_{half} 2 0 {512 * UNIT}",
+                  f"sampled_in_{half} 2 0 1", f"sampled_top_{half} 2 0 1",
+                  f"bit_{half} 9 " + " ".join(f"{value:.9e}" for value in values),
+                  f"trim_{half} 16 " + " ".join(f"{value:.9e}" for value in trim_values),
+                  f"leak_{half} 2 0 0"]
+    with open(path, "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+    return path
+
+
+@pytest.fixture(scope="module")
+def model(tmp_path_factory):
+    return run_model.Model(str(tmp_path_factory.mktemp("model")))
+
+
+def convert(model, params, inputs, name):
+    listing = os.path.join(model.folder, f"{name}.in")
+    with open(listing, "w") as handle:
+        handle.write("\n".join(f"{value:.9f}" for value in inputs) + "\n")
+    lines = model.run(name, params, ["+mode=inputs", f"+in={listing}"])
+    return [int(line.split()[1]) for line in lines]
+
+
+def mid_code(offset_lsb):
+    return (offset_lsb + 0.5) * LSB
+
+
+def test_ideal_codes(model, tmp_path):
+    params = parameters(tmp_path / "ideal.txt")
+    inputs = [mid_code(k) for k in (-500, -257, -1, 0, 1, 255, 256, 400, 510)]
+    assert convert(model, params, inputs, "ideal") == [512 + k for k in (-500, -257, -1, 0, 1, 255, 256, 400, 510)]
+
+
+@pytest.mark.parametrize("offset_lsb", [3, -2])
+def test_offset_step_shifts_codes(model, tmp_path, offset_lsb):
+    # the comparator decides on top_p - top_n + offset, so every code moves by the offset
+    params = parameters(tmp_path / "offset.txt", offset=offset_lsb * LSB)
+    ks = [-300, -40, 0, 17, 200]
+    codes = convert(model, params, [mid_code(k) for k in ks], f"offset{offset_lsb}")
+    assert codes == [512 + k + offset_lsb for k in ks]
+
+
+def test_capacitor_step_shifts_codes_above_its_edge(model, tmp_path):
+    # one more unit on C8 of the P half moves every edge above zero up by one
+    # LSB, since each follows a first decision of 1; codes below zero stay
+    params = parameters(tmp_path / "c8p.txt", bit_p={8: UNIT})
+    ks = [-200, -1, 100, 254, 255, 257, 300, 500]
+    codes = convert(model, params, [mid_code(k) for k in ks], "c8p")
+    assert codes == [312, 511, 611, 765, 766, 768, 811, 1011]
+
+
+def test_capacitor_step_on_the_other_half(model, tmp_path):
+    # one more unit on C8 of the N half moves every edge below zero down by one
+    # LSB, so those codes rise by one and codes above zero stay
+    params = parameters(tmp_path / "c8n.txt", bit_n={8: UNIT})
+    ks = [-500, -258, -257, -255, -100, -1, 0, 300]
+    codes = convert(model, params, [mid_code(k) for k in ks], "c8n")
+    assert codes == [13, 255, 256, 258, 413, 511, 512, 812]
+
+
+def test_trim_code_adds_its_groups(model, tmp_path):
+    # code 0 on C8 of the P half leaves that capacitor one unit short, so the
+    # codes above zero rise by one
+    params = parameters(tmp_path / "trim.txt")
+    listing = os.path.join(model.folder, "trim.in")
+    ks = [257, 300]
+    with open(listing, "w") as handle:
+        handle.write("\n".join(f"{mid_code(k):.9f}" for k in ks) + "\n")
+    lines = model.run("trim", params, ["+mode=inputs", f"+in={listing}", "+trim_p=0888"])
+    assert [int(line.split()[1]) for line in lines] == [770, 813]
+
+
+def test_missing_parameter_file_fails(model, tmp_path):
+    with pytest.raises(run_model.ModelError):
+        convert(model, str(tmp_path / "absent.txt"), [0.0], "absent")
+
+
+def test_short_parameter_line_fails(model, tmp_path):
+    path = tmp_path / "short.txt"
+    path.write_text("charge_grid 2 0 1\nbit_p 9 1 2 3\n")
+    with pytest.raises(run_model.ModelError):
+        convert(model, str(path), [0.0], "short")
+
+
+def test_enob_of_an_ideal_quantizer():
+    count, cycles = run_model.SINE_COUNT, run_model.SINE_CYCLES
+    amplitude = 0.97 * 512
+    codes = [int(math.floor(512 + amplitude * math.sin(2 * math.pi * cycles * n / count))) for n in range(count)]
+    bits, _ = run_model.enob(codes)
+    assert 9.8 < bits < 10.1
+
+
+def test_enob_falls_with_noise():
+    rng = np.random.default_rng(5)
+    count, cycles = run_model.SINE_COUNT, run_model.SINE_CYCLES
+    clean = 0.97 * 512 * np.sin(2 * np.pi * cycles * np.arange(count) / count)
+    codes = np.floor(512 + clean + rng.normal(0, 1.0, count)).astype(int)
+    bits, _ = run_model.enob(codes)
+    # one LSB rms of noise beside 0.29 LSB of quantization: about 1.8 bits lost
+    assert 7.9 < bits < 8.4
+
+
+def test_linearity_of_a_known_wide_code():
+    step = LSB / 10
+    inputs = np.arange(-0.9, 0.9, step)
+    edges = (np.arange(1024) - 512) * LSB
+    edges[700:] += 0.4 * LSB
+    codes = [[int(np.searchsorted(edges, value, side="right") - 1)] for value in inputs]
+    dnl, inl, _, missing = run_model.linearity_of(list(inputs), codes)
+    assert dnl == pytest.approx(0.4, abs=0.12)
+    assert missing == []
