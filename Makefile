@@ -7,7 +7,7 @@ CELLS := sample_switch comparator plate_driver trim_driver trim_reset
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all netlists synth layout test pytest logic flow model-samples signoff convert-tt convert-smoke convert-standin standin-all repro-nan crossings comparator-offset decision-curve plots clean
+.PHONY: all netlists synth layout test pytest logic flow model-samples signoff convert-tt convert-smoke convert-standin standin-all repro-nan crossings comparator-offset decision-curve trim-demo plots clean
 
 all: netlists synth layout
 
@@ -122,3 +122,12 @@ plots: all
 
 clean:
 	rm -rf build
+
+# the tester's trim search on the model of one die: the front-end parameters
+# of a model-bench run stand for the die, and the model converts each capture
+TRIM_PARAMS ?= build/signoff/comet_sar/spec/model/tt_sample_1/front_end/parameters.txt
+trim-demo:
+	@test -f $(TRIM_PARAMS) || { echo "$(TRIM_PARAMS) not found: run signoff on comet_sar first"; exit 1; }
+	PYTHONPATH=python OPENBLAS_NUM_THREADS=1 python3 -m comet_sar.trim search --die model_tt_1 \
+	  --device "python3 model/capture.py --params $(TRIM_PARAMS) --die model_tt_1 --trim-p {trim_p} --trim-n {trim_n} --capture {capture}" \
+	  --captures build/trim_demo --out build/trim_demo/model_tt_1.trim

@@ -70,7 +70,7 @@ def main(argv):
         diffs = None
         if not corner["seed"]:
             modelled, front = model_codes(folder, corner, inputs)
-            diffs = [model - code for model, code in zip(modelled, codes)]
+            diffs = [model - int(code) for model, code in zip(modelled, codes)]
     except (SpiceError, ModelError, FitError, OSError, ValueError) as problem:
         print(f"convert: {problem}", file=sys.stderr)
         return 1

@@ -24,6 +24,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "python"))
 
 from comet_sar.fit import FitError, check_conversions, fit_error_lsb, read_conversions, read_figures  # noqa: E402
+from comet_sar.spicerun import SpiceError, deck_body, kit_folder  # noqa: E402
 
 CELLS = ["sample_switch", "comparator", "plate_driver", "trim_driver", "trim_reset"]
 DEVICES = ("sg13_lv_nmos", "sg13_lv_pmos")
@@ -42,14 +43,6 @@ LABEL = {
 
 class StandInError(RuntimeError):
     """The stand-in cannot be set up or judged, with the reason."""
-
-
-def kit_folder():
-    root = os.environ.get("PDK_ROOT", "/opt/pdk")
-    kit = os.path.join(root, "ihp-sg13g2")
-    if not os.path.isdir(os.path.join(kit, "libs.tech", "ngspice", "models")):
-        raise StandInError(f"kit models not found under {kit}")
-    return kit
 
 
 def device_copy(models, mismatch, folder):
@@ -131,25 +124,6 @@ def model_lines(models, corner, mismatch):
                 "DIO": f"dio_{process if process in ('ss', 'ff') else 'tt'}"}
     lines = [f".lib {models}/corner{name}.lib {section}" for name, section in sections.items()]
     return lines + [f".include {models}/sg13g2_bondpad.lib"]
-
-
-def deck_body(deck, overrides):
-    """The deck without its title, its defaults of vdd and vref dropped and parameters overridden."""
-    with open(os.path.join(ROOT, deck)) as handle:
-        body = handle.read().split("\n")[1:]
-    lines = []
-    for line in body:
-        if line.lower().startswith(".param"):
-            # the deck's own defaults would override the corner's supply
-            line = re.sub(r"\b(vdd|vref)=\S+\s*", "", line)
-            for name, value in overrides.items():
-                line, _ = re.subn(rf"\b{name}=\S+", f"{name}={value}", line)
-            if line.strip().lower() == ".param":
-                continue
-        line = re.sub(r"^(\.include\s+)(\S+)", lambda m: m.group(1) + os.path.join(ROOT, m.group(2)),
-                      line, flags=re.I)
-        lines.append(line)
-    return lines
 
 
 def write_run(folder, copies, kit, corner, options, args, overrides):
@@ -275,7 +249,7 @@ def main(argv):
             also = f" and in {', '.join(args.analog_cells)}" if args.analog_cells else ""
             print(f"stand-in, {LABEL[args.cells]}{also} ({len(moved)} cells, swigate = 0 in {count} cards), "
                   f"{where}; run in {folder}, {(used.ru_utime + used.ru_stime) / 60:.1f} CPU minutes")
-    except StandInError as problem:
+    except (StandInError, SpiceError) as problem:
         print(f"convert_standin: {problem}")
         return 1
 

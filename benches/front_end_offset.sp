@@ -36,7 +36,7 @@ xdut inp inn clk outp outn vdd 0 comparator
 xloadp loadp outp vdd 0 sg13g2_inv_1
 xloadn loadn outn vdd 0 sg13g2_inv_1
 
-* time points every 100 ps for 8 ns after each rising clock edge (grid.inc),
+* time points every 0.2 ns for 6 ns after each rising clock edge (grid.inc),
 * so that long steps do not damp the latch's regeneration
 .include grid.inc
 rgrid grid 0 1meg

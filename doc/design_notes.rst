@@ -342,16 +342,178 @@ The trim weight at code 8 is 0.97 to 1.03 unit on every node at every corner,
 and the range around code 8 is +0.84 to +0.88 and -0.96 to -1.01 unit, so
 the largest bit's 3-sigma mismatch of 0.6 unit is covered both ways.
 
-The model's parameters
-----------------------
+Real-number model
+-----------------
 
-The real-number model is not built yet. When it is, its bit and trim weights
-must come from the front-end bench run on the extracted cdac_half, stepping
-each bit and each trim group alone, with unit mismatch added on top. Weights
-taken from the schematic or from array_gain alone would miss a layout error
-on one bit (an 11 fF strap on C8's bottom plate makes C8 weigh 261 units and
-leaves more than 2 LSB of DNL after trim), because array_gain steps every
-plate together.
+The model (``model/comet_sar_model.sv``) treats each half as the charge on
+its floating top plate. The front-end bench gives, for each half, the
+plate's charge q(v) against its voltage while it floats (sample switch off,
+trim nodes floating, comparator on the plate), the voltage held after TRACK
+falls against the input, the charge that each bit moves when its bottom
+plate falls from VREF to VSS, and the charge of each trim group. During a
+conversion the plate settles where
+
+    q(top) = q(held) - (charge of the switched bits and their set trim groups) + leaked charge
+
+and the leak current is a + g (vin - top). Because a bit's charge is read as
+q(before) - q(after) with the same q(v), any scale error of q(v) cancels, and
+only its shape (the comparator's input capacitance, the switch junctions)
+reaches the codes. The comparator decides on top_p - top_n plus an offset
+interpolated over the common mode, and on a Gaussian draw of its input noise
+for ENOB. The sequence is sar_ctrl's, with the same ports and timing.
+
+The front-end bench (``model/front_end.py``) runs three decks through the
+corner header and netlist that signoff gives a command bench:
+
+``benches/front_end.sp``
+   Both comet_sar_half instances, the comparator with its clock low, and
+   the convert deck's wire loads. A bench switch ties each top plate to a
+   ramp from 0 to 1.07 V while the sample switches are off, and the ramp
+   current is integrated for q(v). The plate is then sampled at eleven
+   inputs from 0 to 1 V through 1 kOhm. From a plate sampled at 0.6 V each
+   bit steps down for 160 ns and back, trimmed bits at codes 0 and 15, and
+   the mean of the two steps cancels droop. Two holds of 600 ns give the
+   leak at the input and 0.47 V below it. Both halves get the same
+   stimulus, so that mismatch is read per half.
+``benches/front_end_offset.sp``
+   The comparator's offset at 0.05, 0.15, 0.25, 0.375 and 0.5 V common
+   mode, by a bisection in one transient: each 40 ns period a bench
+   integrator moves the differential input against the decision by a step
+   that halves, eight periods for each common mode from 4 mV to 31 uV.
+``benches/front_end_noise.sp``
+   kT/C of one half from ``.noise`` while tracking, and the comparator's
+   input noise from ``.noise`` of a held copy weighted by the integration
+   time of the offset run. Both are estimates, because ngspice has no
+   periodic noise analysis and its devices are silent in transient.
+
+Mismatch is the kit's own: each sample's seed reaches every cap_cmim unit and
+device of these decks through the mismatch sections of the header. No
+coefficient is added. The trim groups of one bit sit behind one coupling
+capacitor, so the bench takes their share of the full-code step by their
+unit counts. Their own unit mismatch (under 0.01 unit) is left out, and this
+saves 16 steps per half.
+
+The model bench (``model/run_model.py``, bench ``model``) runs the front end
+at the corner, and at ss_cold and ff_hot a second array run at 1.2 V and
+27 C for the weights of the trim search. The search runs in the model by
+bisection of code edges. Each trimmed capacitor is set so that the code at
+its carry is one average code width wide: for C8 of the P half the code 512,
+whose width is C8 of the P half less C7 to C0 of the N half, and for C8 of
+the N half the code 511. The capacitors are taken from C5 up, so that the
+lower ones of the other half are trimmed first. Each edge is found by 22
+conversions and each code by bisection over 0 to 15. The average code width
+comes from the edges into 1 and 1023, which the end bends of INL move by
+0.2 %, and it enters each carry as a difference, so that error stays near
+0.002 LSB. The words found are held for a ramp at the corner itself, with 16
+steps per LSB, and DNL and INL come from its code edges with the same
+arithmetic as the tester's procedure (``python/comet_sar/linearity.py``).
+The untrimmed ramp at code 8 has 8 steps per LSB. Without noise the edges
+fall on ramp steps, so DNL resolves to 1/16 and 1/8 LSB. ENOB is taken from
+2048 conversions of a coherent sine of 67 cycles, 0.26 dB below the ramp's
+full scale, with the kT/C and comparator noise estimates drawn per sample
+and per decision. The bench also writes the trimmed ramp as a capture and
+runs ``python3 -m comet_sar.trim analyse`` on it.
+
+A first search set each trimmed capacitor to 2^i average code widths, with
+the average taken from the edges into 1 and 1023. Those edges carry the end
+bends of INL (about 1 LSB each), which made the average 0.23 % wide and
+every target 0.6 LSB heavy for C8, so the search chose codes 11 to 13 for C8
+at ss_cold where code 4 or 5 was right. The DNL after trim stayed at 0.26 to
+0.36 LSB because DNL depends on differences between capacitors, but the
+codes drifted to the top of the range. The carry search above replaced it
+and gave 0.11 to 0.18 LSB at ss_cold (``signoff sim`` model at ss_cold).
+
+The trim search uses the sampled level, leak, offset and noise of the corner
+itself, because only the array is run again at 1.2 V and 27 C.
+
+The model's own limits: kickback and the comparator's memory are not
+modelled, the decision takes a fixed 5 ns, and the trim groups split their
+bit's full-code step by unit count.
+
+Trim procedure
+--------------
+
+``python/comet_sar/trim.py`` is the program a tester runs once per die at
+1.2 V and 27 C (datasheet, trim). It reads ramp captures, takes each code
+edge as the input where half the conversions of the ramp fall below that
+code, and fits offset, gain and the 18 capacitor weights to the edges by
+least squares, since each edge is a signed sum of weights (the edge into
+code c adds C(k-1) of the P half for every set bit k above the lowest set
+bit of c and subtracts C(k-1) of the N half for every clear one). The weight
+errors are taken against the array's average unit rather than against C4 to
+C0 alone, because the 62 units of those five capacitors carry 0.11 % of
+mismatch (1 sigma) of their own, which would move C8's target by 0.28 LSB.
+The search starts at code 8, moves each capacitor at least three codes
+against its error on the second capture so that the step per code is
+measured rather than assumed, and then takes the code of least estimated
+error, keeping the present code unless another is better by half a step.
+It stops when a capture confirms its codes, and fails after six captures.
+
+The model bench and the procedure share ``python/comet_sar/linearity.py``
+(averages, line fit, INL, code edges and DNL), not their searches. The model
+bench's search runs inside the model by bisection of code edges, because a
+ramp per trial would cost about 40 s of simulation each.
+
+The tests (``tests/test_trim.py`` and ``tests/test_linearity.py``) build
+synthetic transfers from the same edge equations: dice with known weight
+errors and trim steps of 0.075, 0.10 and 0.13 LSB per code, where every code
+found must lie within one of the known one (and at least 11 of 12 random dice
+must), an MSB error of opposite sign on the two halves, known missing codes
+(255 and 767), and truncated, cut and garbled captures, which must fail with
+the file and line. A copy of the procedure with the correction's sign turned
+fails the search tests. No case is listed as a miss.
+
+``make trim-demo`` runs the search with the model as the tester's device
+(``model/capture.py`` converts the recommended ramp, 7,601 steps of 0.25 mV
+with 8 conversions each, with noise) on the front-end parameters of one
+model-bench run.
+
+SAR logic, its testbench and its flow
+-------------------------------------
+
+``model/sar_ctrl_tb.sv`` runs sar_ctrl against the model's analog front,
+with the front's ideal parameters, for 335 conversions: zero, both ends,
+the codes on either side of every multiple of 32 and 200 random inputs of a
+fixed seed. It checks every code and the frame (TRACK high one period in
+twelve, ten comparator clocks each inside a high clock phase, VALID for
+state 11, DOUT changing only at its edge, never SWP and SWN of one bit
+together, one switch per state from bit 8 down and none cleared before
+state 11, none set while tracking). Its registers start unknown, and RST_N
+falls at power-up, in state 5 and in state 11. ``model/run_logic.py`` runs it
+on the RTL and on the synthesized netlist with the kit's cell models, whose
+``ifnone`` timing paths Icarus cannot compile, so the runner removes them in
+a copy (they carry only zero delays). The planted fault swaps SWP and SWN of
+bit 5 and gives 12,306 failures in each view.
+
+``flow/run.py`` takes sar_ctrl through the kit's stock OpenROAD flow with the
+slow and fast corners loaded together (``flow/config.mk``), clusters of at
+most eight sinks, timing repaired after the clock tree with the constraints
+read again, and a 5 % early and late derate when the routed design is timed
+at each corner with its extracted parasitics. The flow maps the falling-edge
+registers to rising-edge flip-flops behind clock inverters. The comparator
+decision is given 40 ns after the rising edge and every output 20 ns before
+the next rising edge. The comparator clock gate is not seen by a
+clock-gating check in OpenSTA, since it drives only a port. By hand its
+enable reaches the gate 0.16 ns after the inverted clock at the fast corner
+and 0.40 ns at the slow one, without derate. A generated clock on CMP_CLK
+crashed OpenROAD, so the port has an output delay instead. With a hold
+margin of 0.2 ns the repair added 48 hold buffers (12 % of area), and with
+0.1 ns one.
+
+Synthesized netlist
+-------------------
+
+Yosys's own ``write_spice`` now writes the netlist, and
+``synth/spice_netlist.py`` only finishes it. Two things made a plain join of
+its 0 V sources and added supplies insufficient. For cells read from
+Liberty, ``write_spice`` gives the pins in its own order, not the kit's
+(sg13g2_inv_1 comes out as A Y, the kit has Y A), and it writes no
+``.subckt`` line for the top module. The Yosys script therefore also writes
+the headers of the cells used, and the step reorders each instance's pins
+to the kit's SPICE, checks that the pin sets match, merges the joins, adds
+VDD and VSS and names the subcircuit with the ports of sar_ctrl. A one-off
+comparison against the old Verilog and Liberty parser on the same netlist
+found the same 123 instances and connectivity.
 
 Whole converter on the stand-in cards
 -------------------------------------
@@ -494,10 +656,10 @@ Which cells lose gate current
    No analog block is on the copy.
 
 Two conversions in CI
-   CI runs ``make convert-smoke``: the first two conversions (-0.1 and
-   +0.3 V) at tt on the stand-in, which fails unless both codes come out in
-   order with a slope within 20 % of the ideal. It judges no row. Its
-   figures are in the CI log.
+   CI ran ``make convert-smoke`` (two conversions at tt on the stand-in)
+   while the convert rows had no figure of their own. With the rows met on
+   the kit's cards it has left CI, which saves 8 CPU minutes, and stays a
+   make target.
 
 Power-up
    ``python3 benches/convert_standin.py --deck benches/power_up.sp
@@ -524,34 +686,51 @@ minutes, but reltol stays at 1e-4, because 1e-3 allows 0.5 mV on a 0.5 V top
 plate. The logic's share cannot shrink much, since the register count is
 already the planned 30.
 
-.. list-table:: ``bash .ci/run`` on a fresh clone with an empty HOME, 8 cores
+.. list-table:: ``signoff run signoff/comet_sar.toml`` on this design, 8 cores, with other work beside it
    :header-rows: 1
 
    * - Work
      - Figure
-   * - whole CI run
-     - 35.2 minutes, 214.9 CPU minutes (``/usr/bin/time``), exit 0, SIGNOFF PASS for both drawn cells and SIGNOFF OPEN for comet_sar
-   * - ``signoff run signoff/cdac_half.toml``
-     - under a minute: extraction, LVS and pex 1 s each, DRC 8 s, the
-       gain_error row at three corners 4 s
-   * - ``signoff run signoff/cdac_xtalk.toml``
-     - under a minute: DRC 8 s, crosstalk 11 s, the planted fault 12 s
-   * - ``signoff run signoff/comet_sar.toml``
-     - spec 2114 s of wall time, of which six convert runs (three corners,
-       three seeds at tt) take about 30 CPU minutes each and compare,
-       array_gain and array_xtalk under a CPU minute each; the tail fault
-       40 s
-   * - ``make convert-smoke``
-     - 8.0 CPU minutes, beside signoff
+   * - whole run
+     - 39.6 minutes, 218.6 CPU minutes (``time``), SIGNOFF PASS
+   * - spec
+     - 1954 s of wall time. Six convert runs of about 30 CPU minutes each,
+       of which the front end and the model at the three nominal runs take
+       under a CPU minute each. The model bench's 15 runs take 40 to 60 CPU
+       seconds each (36 s at tt and 55 s at ss_cold in ``signoff sim``,
+       five runs side by side). logic 1 s,
+       flow 53 s, compare, array_gain and array_xtalk under a CPU minute
+       each.
+   * - faults
+     - 420 s of wall time: trim_reset_track reruns the 15 model runs,
+       comparator_tail_min the compare bench, swapped_switch_logic the
+       synthesis and the logic bench.
 
-The run before it (36.5 minutes, 213.5 CPU minutes) ended with two stale
-pending rows (the stretch rows of the model, which fail nothing), which were
-then removed. The last run used 214.9 of the 240 CPU minutes that CI may
-take, so a 2-core machine would need about 107 minutes,
-close to the 120-minute limit. The convert runs set both figures.
+``signoff run`` of cdac_half and cdac_xtalk takes under a minute each
+(extraction, LVS and DRC, the gain_error and crosstalk rows and the layout
+fault), and pytest about 10 s. The last whole CI run is in the next table.
+The budget of the plan is 240 CPU minutes, so a 2-core machine would need
+about 115 minutes, close to the 120-minute limit. The convert runs set both
+figures.
 
 Failures and fixes
 ------------------
+
+Front end with floating trim nodes
+   With trim_reset wired to TRACK (the planted fault) the trim nodes float
+   while the front-end deck starts in tracking, and its operating point
+   ended in NaN on every node, so the fault could only have been caught by
+   a crash. The deck now starts the trim nodes at VREF by ``.ic``, the
+   level that tracking leaves on them in the clean design, and the patched
+   copy runs and fails dnl_trimmed on its figures.
+
+Offset bench cost
+   The first offset deck loaded the comparator with two kit flip-flops, as
+   the decision bench does, and took 21 to 33 CPU seconds. Inverter loads
+   gave offsets within 0.04 mV of it in 6 s, and the deck keeps them,
+   because the flip-flops matter for the decision time and not for the
+   offset. Without time points every 0.2 ns at each decision the same deck
+   gave offsets that were wrong by more than a millivolt.
 
 Comparator second stage
    The first schematic used the usual double-tail second stage, with PMOS

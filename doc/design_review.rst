@@ -26,12 +26,20 @@ unless a row says otherwise.
        and differs by several LSB.
      - high
      - The model takes its parameters from a front-end bench built from the
-       convert deck's netlists and wire loads, and agreement is computed in
-       the convert post script on the same inputs.
-     - agreement row at every corner, and a model unit test with a known
-       capacitance or offset step.
-     - Not yet run. The model and the front-end bench are not built, and the
-       agreement row is on the pending list.
+       convert deck's netlists and wire loads: q(v) of each floating top
+       plate with the comparator on it, the sampled level against the input,
+       each bit's and trim group's charge, the leak, and the comparator
+       offset at five common modes. Agreement is computed in the convert
+       bench on the same inputs (R14).
+     - agreement row at every corner, and ``tests/test_model.py``: offset
+       steps of +3 and -2 LSB shift every code by that much, one unit more
+       on C8 of either half shifts exactly the codes on its side of zero by
+       one, and trim code 0 on C8 shifts them the other way.
+     - ``signoff run signoff/comet_sar.toml``: the model's codes for the eight
+       inputs differ from the transistors' by 0, 1 and 1 LSB at tt, ss_cold
+       and ff_hot (limit 1 LSB), each 1 LSB on one input. The unit tests
+       pass, and each asserts exact codes, so a factor of 2 or a turned sign
+       fails them.
    * - R2
      - The trim weight ignored the parasitic p of trim node X. With p of 1.7
        units code 8 gives 0.91 unit, and with X beside the top plate 1.39
@@ -59,12 +67,13 @@ unless a row says otherwise.
        minutes per whole-converter run.
      - CPU time of every whole-converter run and of the whole CI run,
        recorded in the design notes.
-     - Budget missed. A whole-converter run costs about 22 CPU minutes at
-       reltol 1e-4 (projected from runs that stopped at 35.6 and 38.5 us
-       of 40.8 us), most of it in the 1,406 devices of the synthesized
-       logic. On the stand-in cards whole runs took 22 to 24 CPU minutes. The
-       whole CI run on a fresh clone took 23.4 minutes and 97 CPU minutes
-       on 8 cores (design notes).
+     - The per-run budget was missed: a whole-converter run costs about 30
+       CPU minutes with the time grid (R13). The model bench's search
+       bisects code edges in the model and costs about 2 s of its 40 to 60
+       CPU seconds, most of which is the front end on transistors. sar_ctrl
+       has 30 registers. ``signoff run signoff/comet_sar.toml`` with every
+       row, the model at 15 samples and four faults took 218.6 CPU minutes
+       and 39.6 minutes on 8 cores (design notes, CPU time).
    * - R4
      - A break in the Metal4 plane cannot fail crosstalk, because the
        aggressor's field never reaches Metal4.
@@ -83,7 +92,11 @@ unless a row says otherwise.
      - medium
      - The model fault wires trim_reset to TRACK instead of TRACK_B.
      - The fault fails dnl_trimmed in every sample.
-     - Not yet run. It needs the model, and waits on the pending list.
+     - ``signoff run signoff/comet_sar.toml``: the fault
+       ``trim_reset_track`` is caught with DNL after trim of 2.19 to 2.63
+       LSB in all 15 model runs, against 0.6 LSB. The front end measures no
+       trim charge on the patched copy (the trim nodes are held at VREF
+       while the bits switch), so each trimmed bit stays one unit short.
    * - R6
      - At ss_cold both devices of the sampling gate are near threshold at
        0.45 V to 0.55 V, and a gate sized at tt leaves 1.5 LSB of a 0.3 V
@@ -133,9 +146,14 @@ unless a row says otherwise.
        array, stepping each bit and each trim group alone, and the model
        behind dnl_trimmed takes those weights with unit mismatch added.
      - Front-end bench on the extracted cdac_half, feeding dnl_trimmed.
-     - Not yet run. The array is drawn and extracted, but the front-end
-       bench and the model are not built. The rule stands in the description
-       of the model in the design notes, and the case is on the pending list.
+     - The front-end bench steps every bit and the trim of C8 to C5 on the
+       extracted cdac_half inside comet_sar_half, with each unit's mismatch
+       from the kit's cards, and the model behind dnl_trimmed takes those
+       charges. It shows a smaller case of this kind on the drawn array:
+       per unit, C8 to C5 weigh about 0.2 % more than C4 to C0 (C8 at code
+       0 is 255.6 units of C4 to C0 at tt, sample 1, where 255 is drawn).
+       The trim absorbs it, and the codes that the model's search chose
+       range from 2 to 14 for C8 over the 15 runs.
 
 The first whole converter was reviewed again after it ran, and the findings
 R9 to R17 were added.
@@ -178,9 +196,8 @@ R9 to R17 were added.
      - Every stand-in line names its corner and sample and the corners of
        the row, and ends "not a sign-off". The CI smoke run judges no row.
      - The CI log.
-     - The stand-in prints no "met" at all, and in CI only its two-conversion
-       run, which judges no row. The convert rows are now met by signoff
-       itself.
+     - The stand-in prints no "met" at all and has left CI. The convert
+       rows are met by signoff itself on the kit's cards.
    * - R11
      - At ff_hot the eight-input fit error was 2.21 LSB, with residuals
        alternating in sign between neighbouring inputs.
@@ -212,14 +229,15 @@ R9 to R17 were added.
      - A whole-converter run costs 22 to 24 CPU minutes, so the CI plan did
        not hold, and a loaded machine could pass the bench time-out.
      - high
-     - convert has a 45-minute time-out, the eight-input stand-in is a make
-       target, and CI runs a two-conversion stand-in.
+     - convert has a 45-minute time-out, and the eight-input stand-in is a
+       make target. The two-conversion stand-in has left CI, since the
+       convert rows are met on the kit's cards.
      - CPU time of every bench from the last CI run.
-     - convert runs with a 45-minute time-out. The last CI run took 35.2
-       minutes and 214.9 CPU minutes on 8 cores, within the 240 CPU minutes
-       of the plan; the six convert runs cost about 30 CPU minutes each with
-       the time grid at the decisions. Every bench's figure is in the design
-       notes (CPU time).
+     - convert runs with a 45-minute time-out. Six convert runs of about 30
+       CPU minutes each take most of CI. The last whole signoff run of
+       comet_sar took 218.6 CPU minutes (design notes, CPU time), within the
+       240 CPU minutes of the plan, and a 2-core machine would need about
+       115 minutes.
    * - R14
      - The agreement row could get no figure, because a deck's post script
        has no corner header and benches share no results.
@@ -227,15 +245,22 @@ R9 to R17 were added.
      - convert becomes a command bench that runs the deck, the front-end
        bench and the model.
      - agreement at the three corners.
-     - Not yet run. The model is not built, and agreement is on the pending
-       list.
+     - ``benches/convert_run.py`` runs the convert deck, and at each
+       corner's nominal run the front end and the model on the inputs that
+       the transistors saw. code_diff_lsb is 0, 1 and 1 LSB at tt, ss_cold
+       and ff_hot, met by signoff on the kit's cards, so agreement needs no
+       stand-in.
    * - R15
      - The trim_reset fault patches comet_sar_half, which a front-end bench
        built on cdac_half would never read.
      - high
      - The front-end bench instantiates comet_sar_half.
      - The fault fails dnl_trimmed in all 15 model runs.
-     - Not yet run. The front-end bench and the model are not built.
+     - ``benches/front_end.sp`` instantiates comet_sar_half twice and drives
+       its SW, TRIM and TRACK pins. The patched copy failed dnl_trimmed in
+       all 15 runs (R5). The deck starts the trim nodes at VREF by ``.ic``,
+       because with the patch they float at the operating point, which
+       otherwise did not converge.
    * - R16
      - The analog configurations of the drawn cells had no locked limits.
      - medium

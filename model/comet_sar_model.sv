@@ -14,13 +14,13 @@ module comet_sar_half_model #(parameter string SIDE = "p") (
 
   localparam int MAX_POINTS = 32;
 
+  // tables in columns: charge grid, charge, sampled input, sampled top plate
+  localparam int GRID = 0, CHARGE = 1, SAMPLED_IN = 2, SAMPLED_TOP = 3;
+
   // parameters, ideal until a file is read
   int  charge_count = 2;
-  real charge_grid [MAX_POINTS];
-  real charge [MAX_POINTS];
   int  sampled_count = 2;
-  real sampled_in [MAX_POINTS];
-  real sampled_top [MAX_POINTS];
+  real column [4][MAX_POINTS];
   real bit_charge [9];
   real trim_charge [16];
   real leak_base = 0.0;
@@ -35,29 +35,26 @@ module comet_sar_half_model #(parameter string SIDE = "p") (
   int  seed = 1;
   bit  noisy = 0;
 
-  // piecewise-linear tables, extended along their end segments
-  function automatic real plate_charge(input real volts);
+  // piecewise-linear lookup of column y against rising column x, extended
+  // along the end segments
+  function automatic real lookup(input int x, input int y, input int count, input real value);
     int index;
     index = 1;
-    while (index < charge_count - 1 && volts > charge_grid[index]) index++;
-    return charge[index - 1] + (charge[index] - charge[index - 1])
-           * (volts - charge_grid[index - 1]) / (charge_grid[index] - charge_grid[index - 1]);
+    while (index < count - 1 && value > column[x][index]) index++;
+    return column[y][index - 1] + (column[y][index] - column[y][index - 1])
+           * (value - column[x][index - 1]) / (column[x][index] - column[x][index - 1]);
+  endfunction
+
+  function automatic real plate_charge(input real volts);
+    return lookup(GRID, CHARGE, charge_count, volts);
   endfunction
 
   function automatic real plate_voltage(input real value);
-    int index;
-    index = 1;
-    while (index < charge_count - 1 && value > charge[index]) index++;
-    return charge_grid[index - 1] + (charge_grid[index] - charge_grid[index - 1])
-           * (value - charge[index - 1]) / (charge[index] - charge[index - 1]);
+    return lookup(CHARGE, GRID, charge_count, value);
   endfunction
 
   function automatic real sampled_level(input real volts);
-    int index;
-    index = 1;
-    while (index < sampled_count - 1 && volts > sampled_in[index]) index++;
-    return sampled_top[index - 1] + (sampled_top[index] - sampled_top[index - 1])
-           * (volts - sampled_in[index - 1]) / (sampled_in[index] - sampled_in[index - 1]);
+    return lookup(SAMPLED_IN, SAMPLED_TOP, sampled_count, volts);
   endfunction
 
   // charge a bit moves when its bottom plate falls from VREF to VSS
@@ -102,15 +99,16 @@ module comet_sar_half_model #(parameter string SIDE = "p") (
       end
       if (name == "charge_grid") begin
         charge_count = count;
-        for (int index = 0; index < count; index++) charge_grid[index] = values[index];
+        for (int index = 0; index < count; index++) column[GRID][index] = values[index];
       end else if (name == {"charge_", SIDE}) begin
         if (count != charge_count) $fatal(1, "%s: %s does not match charge_grid", path, name);
-        for (int index = 0; index < count; index++) charge[index] = values[index];
+        for (int index = 0; index < count; index++) column[CHARGE][index] = values[index];
       end else if (name == {"sampled_in_", SIDE}) begin
         sampled_count = count;
-        for (int index = 0; index < count; index++) sampled_in[index] = values[index];
+        for (int index = 0; index < count; index++) column[SAMPLED_IN][index] = values[index];
       end else if (name == {"sampled_top_", SIDE}) begin
-        for (int index = 0; index < count; index++) sampled_top[index] = values[index];
+        if (count != sampled_count) $fatal(1, "%s: %s does not match sampled_in", path, name);
+        for (int index = 0; index < count; index++) column[SAMPLED_TOP][index] = values[index];
       end else if (name == {"bit_", SIDE}) begin
         if (count != 9) $fatal(1, "%s: %s needs 9 values", path, name);
         for (int index = 0; index < 9; index++) bit_charge[index] = values[index];
@@ -131,14 +129,14 @@ module comet_sar_half_model #(parameter string SIDE = "p") (
   initial begin
     string path;
     // ideal array: 512 units of 1/512 V each at VREF = 1 V, code 8 nominal
-    charge_grid[0] = 0.0;
-    charge_grid[1] = 1.0;
-    charge[0] = 0.0;
-    charge[1] = 512.0;
-    sampled_in[0] = 0.0;
-    sampled_in[1] = 1.0;
-    sampled_top[0] = 0.0;
-    sampled_top[1] = 1.0;
+    column[GRID][0] = 0.0;
+    column[GRID][1] = 1.0;
+    column[CHARGE][0] = 0.0;
+    column[CHARGE][1] = 512.0;
+    column[SAMPLED_IN][0] = 0.0;
+    column[SAMPLED_IN][1] = 1.0;
+    column[SAMPLED_TOP][0] = 0.0;
+    column[SAMPLED_TOP][1] = 1.0;
     for (int bit_index = 0; bit_index < 9; bit_index++)
       bit_charge[bit_index] = (1 << bit_index) - (bit_index >= 5 ? 1.0 : 0.0);
     for (int index = 0; index < 16; index++) trim_charge[index] = (1 << (index % 4)) / 8.0;

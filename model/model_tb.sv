@@ -44,18 +44,16 @@ module model_tb;
     level = 0.5 * (low + high);
   endtask
 
-  // weight of capacitor i of one half, in volts at the input: the distance
-  // between the two edges that differ only in the decision that switches it
-  task automatic weight(input bit side_n, input int i, output real value);
+  // width of the code at the carry where capacitor i of one half meets the
+  // lower capacitors of the other half: code 1024 - 2^(i+1) for the P half
+  // (512 for C8) and code 2^(i+1) - 1 for the N half (511 for C8)
+  task automatic carry_width(input bit side_n, input int i, output real width);
     real upper, lower;
-    if (side_n) begin
-      edge_level(1 << (i + 1), upper);
-      edge_level(1 << i, lower);
-    end else begin
-      edge_level((1 << (i + 1)) + (1 << i), upper);
-      edge_level(1 << (i + 1), lower);
-    end
-    value = upper - lower;
+    int code;
+    code = side_n ? (1 << (i + 1)) - 1 : 1024 - (1 << (i + 1));
+    edge_level(code + 1, upper);
+    edge_level(code, lower);
+    width = upper - lower;
   endtask
 
   task automatic set_code(input bit side_n, input int i, input int code);
@@ -63,33 +61,34 @@ module model_tb;
     else TRIM_P[4 * (i - 5) +: 4] = code[3:0];
   endtask
 
-  // each trimmed capacitor alone, to 2^i average code widths
+  // Each trimmed capacitor in turn from C5 up, so that the lower capacitors
+  // of the other half are already trimmed when a carry is set to one average
+  // code width. The width grows with the capacitor's code.
   task automatic search(input int file);
-    real first, last, lsb, target, low_weight, high_weight;
+    real first, last, lsb, low_width, high_width;
     int low, high, middle;
     edge_level(1, first);
     edge_level(1023, last);
     lsb = (last - first) / 1022.0;
     $fdisplay(file, "lsb_v %.9e", lsb);
-    for (int side = 0; side < 2; side++) begin
-      for (int i = 8; i >= 5; i--) begin
-        target = (1 << i) * lsb;
+    for (int i = 5; i <= 8; i++) begin
+      for (int side = 0; side < 2; side++) begin
         low = 0;
         high = 15;
         while (high - low > 1) begin
           middle = (low + high) / 2;
           set_code(side, i, middle);
-          weight(side, i, low_weight);
-          if (low_weight < target) low = middle;
+          carry_width(side, i, low_width);
+          if (low_width < lsb) low = middle;
           else high = middle;
         end
         set_code(side, i, low);
-        weight(side, i, low_weight);
+        carry_width(side, i, low_width);
         set_code(side, i, high);
-        weight(side, i, high_weight);
-        if (target - low_weight < high_weight - target) set_code(side, i, low);
-        $fdisplay(file, "C%0d%s codes %0d %0d error %.4f %.4f lsb", i, side ? "N" : "P", low, high,
-                  low_weight / lsb - (1 << i), high_weight / lsb - (1 << i));
+        carry_width(side, i, high_width);
+        if (lsb - low_width < high_width - lsb) set_code(side, i, low);
+        $fdisplay(file, "C%0d%s codes %0d %0d carry dnl %.4f %.4f lsb", i, side ? "N" : "P", low, high,
+                  low_width / lsb - 1.0, high_width / lsb - 1.0);
       end
     end
     $fdisplay(file, "trim_p %h", TRIM_P);

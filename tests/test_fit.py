@@ -9,7 +9,7 @@ from comet_sar.fit import FitError, fit_error_lsb, read_conversions, read_figure
 
 INPUTS = [0.1, -0.1, 0.3, -0.3, 0.5, -0.5, 0.7, -0.7]
 IDEAL = [512 + round(512 * vin) for vin in INPUTS]
-POST = os.path.join(ROOT, "benches", "convert_post.py")
+CONVERT = os.path.join(ROOT, "benches", "convert_run.py")
 
 
 def test_ideal_codes_fit_within_rounding():
@@ -120,27 +120,10 @@ def test_garbled_code_fails():
         read_conversions(read_figures(lines))
 
 
-def run_post(tmp_path, lines):
-    log = tmp_path / "run.log"
-    log.write_text("\n".join(lines) + "\n")
-    return subprocess.run([sys.executable, POST, str(log)], capture_output=True, text=True)
-
-
-def test_post_prints_the_figure(tmp_path):
-    result = run_post(tmp_path, log_lines(INPUTS, IDEAL))
-    assert result.returncode == 0
-    assert "fit_error_lsb = " in result.stdout
-
-
-def test_post_fails_without_a_log(tmp_path):
-    result = subprocess.run([sys.executable, POST, str(tmp_path / "absent.log")],
-                            capture_output=True, text=True)
+def test_convert_bench_needs_the_corner_environment(tmp_path):
+    environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+    result = subprocess.run([sys.executable, CONVERT], capture_output=True, text=True, env=environment,
+                            cwd=tmp_path)
     assert result.returncode != 0
-    assert "fit_error_lsb" not in result.stdout.replace("no fit", "")
-
-
-def test_post_refuses_swapped_sign(tmp_path):
-    result = run_post(tmp_path, log_lines(INPUTS, [1023 - code for code in IDEAL]))
-    assert result.returncode != 0
-    assert "fit_error_lsb =" not in result.stdout
-    assert "increase" in result.stdout
+    assert "SIGNOFF_HEADER" in result.stderr
+    assert " = " not in result.stdout

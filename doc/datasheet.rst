@@ -1,0 +1,375 @@
+comet_sar datasheet
+===================
+
+comet_sar is a 10-bit, 200 kS/s differential successive-approximation ADC
+hard macro on IHP SG13G2 (sg13_lv devices). It samples the differential input
+on the top plates of two shielded arrays of MIM capacitors, converts with
+monotonic switching and one double-tail comparator, and presents an offset
+binary code every 12 periods of a 2.4 MHz clock. The four largest capacitors
+of each half carry a 4-bit trim, which a tester sets once per die with the
+procedure described below. At 1.2 V and 27 C it takes 3.80 uW.
+
+Block diagram
+-------------
+
+::
+
+   VINP ─[sample_switch]─┬─ TOP_P ──────────────┐
+                         │   cdac_half (P)      ├─[comparator]── CMP_P, CMP_N ─┐
+   VINN ─[sample_switch]─┼─ TOP_N ──────────────┘        ▲                     │
+                         │   cdac_half (N)               │ CMP_CLK             ▼
+          bottom plates ─┴─ plate_driver x9, trim_driver x16, trim_reset x4 ◄── sar_ctrl ◄── CLK, RST_N
+                            (per half, supplied from VREF)      SWP/SWN[8:0]    │
+   TRIM_P[15:0], TRIM_N[15:0] ──► trim_driver                                   └──► DOUT[9:0], VALID
+
+Each half (``cdac_half``) holds 520 units of 1.15 um by 1.15 um on its top
+plate, inside a grounded Metal4 plane and a ring of Metal5 and TopMetal1. Its
+bottom plates are driven between VREF and VSS by inverters supplied from
+VREF. The comparator's output passes through an SR latch, so sar_ctrl
+registers a held decision at the falling clock edge.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 14 64
+
+   * - Pin
+     - Direction
+     - Function
+   * - VINP, VINN
+     - analog input
+     - Differential input, common mode 0.5 V, full scale about ±0.95 V
+       differential after top-plate attenuation
+   * - VREF
+     - supply
+     - 1.0 V reference, drives the bottom plates
+   * - VDD, VSS
+     - supply
+     - 1.08 V to 1.32 V, and ground
+   * - CLK
+     - input
+     - 2.4 MHz, one conversion every 12 periods
+   * - RST_N
+     - input
+     - Low holds the converter in tracking and clears the outputs
+   * - TRIM_P[15:0], TRIM_N[15:0]
+     - input
+     - Trim codes of C8, C7, C6 and C5 of each half, C8 in the top nibble,
+       code 8 nominal
+   * - DOUT[9:0]
+     - output
+     - Offset binary code, 512 just above zero differential input
+   * - VALID
+     - output
+     - High for the period in which DOUT is new
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Range
+   * - VDD
+     - 1.08 V to 1.32 V
+   * - VREF
+     - 1.0 V
+   * - Temperature
+     - -20 C to 85 C
+   * - CLK
+     - 2.4 MHz, 50 % duty cycle
+   * - Input common mode
+     - 0.5 V
+   * - Input source impedance
+     - up to 1 kOhm per input (the benches' value)
+
+Conversion timing
+-----------------
+
+The controller changes state on falling clock edges. One conversion takes
+12 periods (5.0 us):
+
+.. list-table::
+   :header-rows: 1
+
+   * - State
+     - Length
+     - Action
+   * - 0
+     - 1 period
+     - Tracking. TRACK is high, the top plates follow the inputs, the bottom
+       plates and trim nodes are at VREF. The sample is taken at the falling
+       edge that ends state 0.
+   * - 1 to 10
+     - 1 period each
+     - The comparator is clocked on the rising edge and decides within the
+       high half period. At the falling edge the decision is registered, and
+       in states 1 to 9 the next capacitor of the higher half falls from
+       VREF to VSS.
+   * - 11
+     - 1 period
+     - DOUT and VALID change at the falling edge that starts state 11. The
+       bottom plates return to VREF with the top plates still open.
+
+DOUT holds its code until the falling edge that starts the next state 11, so
+a host may register it on any edge during the 12 periods after VALID rises.
+After RST_N rises the first conversion starts with state 0.
+
+Results
+-------
+
+Every row of the specification, with its figure and the run that made it.
+"Transistors" is the schematic of the leaf cells with the extracted array
+and the synthesized logic; "model" is the real-number model with parameters
+from the front-end bench on transistors at the same corner and sample.
+Unless a row says otherwise, the run is ``signoff run signoff/comet_sar.toml``
+on this revision (SIGNOFF PASS), and the model rows are from ``signoff sim
+signoff/comet_sar.toml model --corner CORNER`` at each corner with the
+lock's five mismatch samples.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 12 22 16 14 14
+
+   * - Row
+     - Limit
+     - Figure
+     - Corners and samples
+     - Bench
+     - View
+   * - Power at 200 kS/s, VDD and VREF, logic included
+     - at most 20 uW (stretch 8 uW)
+     - 3.80 uW (2.95 uW at ss_cold and 7.02 uW at ff_hot, not judged)
+     - tt
+     - convert
+     - transistors
+   * - Eight DC inputs, error after offset and gain are removed
+     - within 2 LSB
+     - 0.40, 0.58 and 0.82 LSB
+     - tt, mismatch samples 1 to 3
+     - convert
+     - transistors
+   * - Eight DC inputs, error after offset and gain are removed
+     - within 3 LSB
+     - 0.40, 0.31 and 0.46 LSB
+     - tt, ss_cold, ff_hot
+     - convert
+     - transistors
+   * - Comparator decision at 0.85 mV overdrive
+     - within 40 ns
+     - 6.3, 13.8 and 3.9 ns (worst of 0.05 V and 0.5 V common mode)
+     - tt, ss_cold, ff_hot
+     - compare
+     - schematic
+   * - Top-plate parasitic gain error
+     - at most 10 %
+     - 3.23, 3.01 and 3.48 %
+     - tt, ss_cold, ff_hot
+     - array_gain
+     - extracted
+   * - Top plate moved by a minimum-spaced line, 0 to 1.2 V in 1 ns
+     - at most 0.2 mV
+     - 0.00027, 0.00027 and 0.00014 mV
+     - tt, ss_cold, ff_hot
+     - array_xtalk
+     - extracted
+   * - DNL after trim
+     - at most 0.6 LSB
+     - 0.11 to 0.18, 0.11 to 0.18 and 0.14 to 0.21 LSB
+     - tt, ss_cold, ff_hot, 5 samples each
+     - model
+     - model
+   * - DNL before trim, code 8 (printed)
+     - none
+     - 0.31 to 0.47, 0.31 to 0.61 and 0.21 to 0.34 LSB
+     - tt, ss_cold, ff_hot, 5 samples each
+     - model
+     - model
+   * - ENOB with kT/C and comparator noise from .noise (stretch)
+     - at least 9.3 bits
+     - 9.70 to 9.74, 9.67 to 9.75 and 9.68 to 9.72 bits
+     - tt, ss_cold, ff_hot, 5 samples each
+     - model
+     - model
+   * - Raw codes of model and transistors, eight inputs
+     - within 1 LSB
+     - 0, 1 and 1 LSB
+     - tt, ss_cold, ff_hot
+     - convert
+     - model and transistors
+   * - Failures of the sar_ctrl testbench
+     - none
+     - 0 of 335 conversions, RTL and gates
+     - no corner
+     - logic
+     - Icarus
+   * - Unknown outputs after reset
+     - none
+     - 0
+     - no corner
+     - logic
+     - Icarus
+   * - Detailed-route violations of sar_ctrl
+     - none
+     - 0
+     - slow and fast
+     - flow
+     - OpenROAD
+   * - Worst setup slack, 5 % derate
+     - at least 0 ns
+     - 167.04 ns
+     - slow and fast
+     - flow
+     - OpenROAD
+   * - Worst hold slack, 5 % derate
+     - at least 0 ns
+     - 0.099 ns (fast corner)
+     - slow and fast
+     - flow
+     - OpenROAD
+
+The gain error and crosstalk rows are also met by ``signoff run
+signoff/cdac_half.toml`` and ``signoff run signoff/cdac_xtalk.toml`` on the
+drawn cells alone. INL is not a row. On the model it is 0.73 to 1.06 LSB
+after trim, most of it in the last 20 codes at each end, where one top
+plate is sampled within about 40 mV of VSS or VREF. Which part of the
+front end bends it there was not isolated.
+
+Curves
+------
+
+.. figure:: plots/linearity.png
+
+   DNL and INL before trim (code 8) and after it, on the model at tt with
+   mismatch sample 1 (``signoff sim signoff/comet_sar.toml model --corner tt``, ``python3 doc/plots/plot_linearity.py``).
+
+.. figure:: plots/power.png
+
+   Power at 200 kS/s against VDD at the three corners, with the parts drawn
+   from VDD and from VREF (the convert runs of ``signoff run signoff/comet_sar.toml``, ``python3 doc/plots/plot_power.py``).
+
+.. figure:: plots/decision.png
+
+   Comparator decision at 0.85 mV overdrive against the common mode, on the
+   schematic (``make decision-curve``).
+
+Trim
+----
+
+The trim is set once per die at 1.2 V and 27 C by ``python3 -m
+comet_sar.trim`` (with ``python/`` on ``PYTHONPATH``), and the codes it
+writes are held at every supply and temperature. Code 8 is nominal. Each
+code step moves its capacitor by about 0.12 unit (0.12 LSB), and codes 0 and
+15 reach about -0.96 and +0.88 unit from code 8.
+
+For each capture the tester applies a slow, even differential ramp with fixed
+trim words, converts several times per ramp step and writes one capture
+file. The recommended ramp runs from -0.95 V to +0.95 V in 0.25 mV steps
+(7,601 steps) with 8 conversions per step, which is 60,808 conversions or
+0.30 s at 200 kS/s. Beyond the full scale the codes clip at 0 and 1023.
+
+Each code edge is the input where half of the conversions lie below that
+code. The edges give DNL and missing codes. The averaged codes give a
+least-squares line, which sets offset and gain, and INL is the average less
+that line. Offset, gain and the 18 capacitor weights are fitted to the code
+edges by least squares, and the weight errors are expressed in LSB of the
+array's average unit. The search starts with code 8 on all eight trimmed
+capacitors. The second capture moves each one against its error by at least
+three codes, so that the step per code is measured. Each capacitor is then
+moved to the code of least estimated error, and stays where it is unless
+another code is better by more than half a step. The search ends when a
+capture at the chosen codes chooses them again, normally after 3 or 4
+captures and never more than 6. It fails on a bad capture, a capture of
+another die or other codes, a step below 0.02 or above 0.5 LSB per code, a
+capacitor whose weight moves against its code, or no convergence.
+
+Commands::
+
+   python3 -m comet_sar.trim analyse CAPTURE
+   python3 -m comet_sar.trim search --device 'PROGRAM {trim_p} {trim_n} {capture}' --die NAME --out NAME.trim
+
+The device command is the tester's own program. It applies the ramp with the
+trim words given as 16-bit hex numbers and writes the capture.
+
+.. list-table:: Capture file
+   :header-rows: 1
+
+   * - Line
+     - Contents
+   * - 1
+     - ``comet_sar trim capture 1`` (format and version)
+   * - ``die NAME``
+     - Die name, one word of letters, digits and ``_.+-``
+   * - ``trim_p K8 K7 K6 K5``
+     - Trim codes applied to the P half, 0 to 15, C8 first
+   * - ``trim_n K8 K7 K6 K5``
+     - Trim codes applied to the N half, 0 to 15, C8 first
+   * - ``ramp_start V``, ``ramp_step V``, ``ramp_count N``
+     - Ramp in volts, step positive, N steps
+   * - ``repeats R``
+     - Conversions per step
+   * - data lines
+     - Input in volts, then R codes from 0 to 1023. Inputs rise and lie
+       within half a step of start + i × step.
+
+Blank lines and lines starting with ``#`` are ignored, and the file ends
+with a line end. An error names the file, the line and what is wrong.
+
+.. list-table:: Result file
+   :header-rows: 1
+
+   * - Key
+     - Contents
+   * - ``comet_sar trim result 1``
+     - Title line
+   * - ``die``
+     - Die name
+   * - ``trim_p``, ``trim_n``
+     - Words for TRIM_P[15:0] and TRIM_N[15:0], C8 in the top nibble
+   * - ``codes_p``, ``codes_n``
+     - The same as four codes each, C8 first
+   * - ``step_lsb``, ``captures``
+     - Measured step per code and number of captures
+   * - ``dnl_lsb``, ``inl_lsb``
+     - Largest DNL and INL at the chosen codes
+   * - ``dnl_untrimmed_lsb``, ``inl_untrimmed_lsb``
+     - The same at code 8
+   * - ``missing``
+     - Missing codes at the chosen codes, or ``none``
+   * - ``error_p_lsb``, ``error_n_lsb``
+     - Remaining weight errors of C8 to C5
+
+On the model of one die (front-end parameters of the tt run with mismatch
+sample 1, ``make trim-demo``, noise included) the search took 3 captures,
+measured 0.124 LSB per code and chose TRIM_P 0x8888 and TRIM_N 0x7a88. DNL
+in its captures fell from 0.31 LSB at code 8 to 0.24 LSB. The model bench's
+own search, which sets each carry to one code width, chose 0x3677 and
+0x3778 on the same die for 0.18 LSB on a ramp without noise. The two aim at
+different things (the procedure at weights against the array's average
+unit), so their codes differ.
+
+Integration
+-----------
+
+Supply order
+   VREF may rise before VDD. Every PMOS whose source is VREF has its n-well
+   at VREF, so no junction is forward biased (with VDD at 0 V the VREF
+   current is 0.15 uA at tt). The inputs must not be driven before VDD is
+   up, because the sampling gates are off and unbiased until then. Hold
+   RST_N low until VDD and CLK are stable.
+VREF load
+   VREF supplies the bottom-plate drivers. Its average current is about
+   0.9 uA at 200 kS/s (0.89 uW at tt), drawn in steps at each falling clock
+   edge and in the return to VREF during state 11. The reference must settle each step to a quarter LSB (0.5 mV)
+   within the 208 ns low half period, so it needs a local decoupling
+   capacitor of a few nanofarads or a buffer of matching bandwidth.
+Input source
+   The sample switch tracks for one period (417 ns). With a source of up to
+   1 kOhm per input the top plate (about 1.37 pF) settles within a quarter
+   LSB at every corner. Larger sources need a buffer or a slower clock.
+Layout
+   Nothing may be routed over the array on TopMetal2. The shield ring and
+   the Metal4 plane must be tied to VSS.

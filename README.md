@@ -20,37 +20,46 @@ a tester sets once per die.
 
 ## Results
 
-| Row | Limit | Result | Run | View |
-|---|---|---|---|---|
-| power at tt | at most 20 uW (stretch 8) | 3.80 uW | `signoff run signoff/comet_sar.toml` | schematic with extracted array |
-| eight DC inputs at tt, 3 mismatch samples | within 2 LSB | 0.58, 0.40 and 0.82 LSB | same | schematic with extracted array |
-| eight DC inputs at every corner | within 3 LSB | 0.40, 0.31 and 0.46 LSB at tt, ss_cold and ff_hot | same | schematic with extracted array |
-| comparator decision at 0.85 mV | within 40 ns | 6.3 ns at tt, 13.8 ns at ss_cold, 3.9 ns at ff_hot (worst of 0.05 V and 0.5 V common mode) | `signoff run signoff/comet_sar.toml` | schematic |
-| top-plate parasitic gain error | at most 10 % | 3.23 % at tt, 3.01 % at ss_cold, 3.48 % at ff_hot | `signoff run signoff/cdac_half.toml`, and in comet_sar | extracted |
-| top plate moved by a minimum-spaced line | at most 0.2 mV | 0.00027 mV at tt and ss_cold, 0.00014 mV at ff_hot | `signoff run signoff/cdac_xtalk.toml`, and in comet_sar | extracted |
-| DNL after trim, ENOB, model agreement | | not built yet | | model |
-| logic bench, route and slack of sar_ctrl | | not built yet | | |
+The datasheet (`doc/datasheet.rst`) is the reference for the pins, the
+timing, the trim procedure and its capture format, and the integration
+notes. Its table of every row names the run of each figure. In short:
 
-The convert bench runs the whole converter on the kit's cards with the
-synthesized logic, eight DC inputs in one transient. It places time points
-every 100 ps for 7 ns after each comparator clock edge, because with the
-simulator's own steps the latch's regeneration was damped and small residues
-were decided wrongly. With those points all six whole-converter runs of the
-last CI run (three corners, three mismatch seeds) ran through on the kit's
-cards, where every earlier run had stopped on a NaN that the cards reach in
-the flip-flop cells' gate-current branch (design notes). Why the points
-avoid it is not known. The stand-in
-of those runs (`make standin-all`, gate current off inside the standard
-cells only) gave the same codes and is kept as a make target, and CI still
-runs two conversions of it.
+| Row | Limit | Result | View |
+|---|---|---|---|
+| power at tt | at most 20 uW (stretch 8) | 3.80 uW | transistors |
+| eight DC inputs at tt, 3 mismatch samples | within 2 LSB | 0.40, 0.58 and 0.82 LSB | transistors |
+| eight DC inputs at every corner | within 3 LSB | 0.40, 0.31 and 0.46 LSB at tt, ss_cold and ff_hot | transistors |
+| comparator decision at 0.85 mV | within 40 ns | 13.8 ns worst (ss_cold, 0.5 V common mode) | schematic |
+| top-plate parasitic gain error | at most 10 % | 3.01 to 3.48 % | extracted |
+| top plate moved by a minimum-spaced line | at most 0.2 mV | 0.00027 mV worst | extracted |
+| DNL after trim, 5 samples at each corner | at most 0.6 LSB | 0.11 to 0.21 LSB | model |
+| DNL before trim (printed) | | 0.21 to 0.61 LSB | model |
+| ENOB (stretch) | at least 9.3 bits | 9.67 to 9.75 bits | model |
+| raw codes of model and transistors, eight inputs | within 1 LSB | 0, 1 and 1 LSB at tt, ss_cold and ff_hot | model and transistors |
+| logic bench and reset test | no failure, no unknown output | 0 and 0 | Icarus, RTL and gates |
+| route and slack of sar_ctrl | no violation, no negative slack | 0 violations, setup 167.04 ns, hold 0.099 ns | OpenROAD, slow and fast, 5 % derate |
 
-The drawn cdac_half and cdac_xtalk are DRC-clean in the kit's rules and
-match their SPICE netlists in LVS. Every bench that uses the array simulates
-its extracted netlist, and only the routes around the array are estimated
-(`spice/array_routes.spice`). The leaf cells are simulated from their xschem
-schematics and sar_ctrl as the sg13g2_stdcell netlist that Yosys
-synthesizes. The real-number model does not exist yet. The rows that are not
-met or not built stand in `signoff/pending`, which CI prints.
+"Transistors" is the whole converter in ngspice on the kit's cards: the leaf
+cells from their xschem schematics, the drawn array extracted, the routes
+around it estimated (`spice/array_routes.spice`), and sar_ctrl as the
+sg13g2_stdcell netlist that Yosys synthesizes. The model is the
+real-number SystemVerilog model (`model/comet_sar_model.sv`), whose
+parameters come from a front-end bench on the same transistors at the same
+corner and mismatch sample. Every row is met by `signoff run` on this
+revision, the model rows by `signoff sim signoff/comet_sar.toml model` at
+each corner, and `signoff/pending`, which CI prints, is empty.
+
+The convert bench places time points every 100 ps for 7 ns after each
+comparator clock edge, because with the simulator's own steps the latch's
+regeneration was damped and small residues were decided wrongly. With those
+points the whole-converter runs ran through on the kit's cards, where every
+earlier run had stopped on a NaN that the cards reach in the flip-flop
+cells' gate-current branch (design notes). Why the points avoid it is not
+known. The stand-in of those runs (`make standin-all`, gate current off
+inside the standard cells only) gave the same codes and is kept as a make
+target outside CI.
+
+![DNL and INL before and after trim](doc/plots/linearity.png)
 
 ![drawn cdac_half](doc/plots/cdac_half.png)
 
@@ -59,43 +68,36 @@ The drawn cdac_half (`python3 doc/plots/plot_layout.py` from the GDS that
 straps and spine inside the VSS shield ring, and the four trim islands below
 it.
 
-![one conversion at tt](doc/plots/conversion_tt.png)
-
-The plot shows both top plates, the comparator clock and its decisions
-during conversion 4 (0.7 V differential) of `signoff sim
-signoff/comet_sar.toml convert --corner tt`, in a run on the kit's cards
-that stopped at 35.6 us, before the array was drawn.
-`doc/plots/plot_conversion.py` makes it from that run's waveform file.
-
 ## Set-up
 
 The project needs `signoff`, the sign-off command of this team, together with
-ngspice 45, xschem, Magic, Netgen, KLayout, Yosys with read_slang, Python 3
-with pytest (and matplotlib and the klayout module for `make plots`), and the IHP SG13G2 kit under `$PDK_ROOT`
-(default `/opt/pdk`). Only a run whose last line
-is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that
-failed is on the pending list.
-
-Run the whole converter at tt and print its eight codes and its power:
-
-    make convert-tt
-
-The stand-in prints the codes, the power and the fit at one corner, or at
-all three corners and three seeds side by side, with gate current off inside
-the standard cells:
-
-    make convert-standin CORNER=tt
-    make standin-all
-
-Outside CI, `make crossings` runs each block's shortest bench at the corner
-crossings, `make comparator-offset` the comparator's offset over ten
-mismatch samples, and `make repro-nan` the logic-alone reproducer of the
-convergence stop.
+ngspice 45, xschem, Magic, Netgen, KLayout, Yosys with read_slang, Icarus
+Verilog, OpenROAD with OpenROAD-flow-scripts in `$FLOW_HOME` (default
+`/opt/orfs/flow`), Python 3 with NumPy and pytest (and matplotlib for `make
+plots`), and the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`). Only
+a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
+that everything that failed is on the pending list.
 
 Build everything from source, run `signoff run` on every configuration in
 `signoff/` and run the project's tests (this is what CI runs):
 
     make test
+
+While designing:
+
+    make convert-tt                 # the whole converter at tt, its codes, power and agreement
+    make model-samples CORNER=tt    # the model bench with five mismatch samples
+    make logic                      # sar_ctrl's testbench on RTL and gates
+    make flow                       # sar_ctrl through OpenROAD
+    make trim-demo                  # the tester's trim search with the model as the die
+
+The trim procedure itself runs on a tester as `PYTHONPATH=python python3 -m
+comet_sar.trim search ...` (datasheet, trim). Outside CI, `make crossings`
+runs each block's shortest bench at the corner crossings, `make
+comparator-offset` the comparator's offset over ten mismatch samples, `make
+decision-curve` the decision time at five common modes, `make standin-all`
+the stand-in at the three corners and three seeds, and `make repro-nan` the
+logic-alone reproducer of the convergence stop.
 
 ## Layout of the repository
 
@@ -105,9 +107,11 @@ Build everything from source, run `signoff run` on every configuration in
 | spice | comet_sar, cdac_half, cdac_xtalk and the estimated routes around the array |
 | layout | Magic Tcl scripts of cdac_half and cdac_xtalk |
 | rtl | sar_ctrl |
-| synth | Yosys script and the converter from its netlist to SPICE |
-| benches | ngspice decks, the convert post script, the stand-in and the crossings |
-| python | Fit of the DC conversions |
+| synth | Yosys script and the step that finishes its SPICE netlist |
+| flow | OpenROAD-flow-scripts configuration, constraints and run script of sar_ctrl |
+| model | Real-number model, its testbench, the front-end bench, the model bench and the logic testbench |
+| benches | ngspice decks, the convert bench, the stand-in and the crossings |
+| python | Linearity arithmetic, the fit of the DC conversions, the trim procedure and the ngspice runner |
 | signoff | Configurations, the copies of the locked limits, the pending list |
 | tests | pytest, with cases/ and faults/ |
-| doc | Design review, design notes and plots |
+| doc | Datasheet, design review, design notes and plots |
