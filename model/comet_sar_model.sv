@@ -27,6 +27,12 @@ module comet_sar_half_model #(parameter string SIDE = "p") (
   real leak_conductance = 0.0;
   real ktc_sigma = 0.0;
 
+  // the comparator's entries, read with the P half and used by the front
+  int  offset_count = 1;
+  real offset_cm [MAX_POINTS];
+  real offset [MAX_POINTS];
+  real comparator_sigma = 0.0;
+
   // state of the floating plate
   real held_charge = 0.0;
   real leaked = 0.0;
@@ -121,6 +127,12 @@ module comet_sar_half_model #(parameter string SIDE = "p") (
         leak_conductance = values[1];
       end else if (name == "noise") begin
         ktc_sigma = values[0];
+        comparator_sigma = values[1];
+      end else if (name == "offset_cm") begin
+        for (int index = 0; index < count; index++) offset_cm[index] = values[index];
+      end else if (name == "offset") begin
+        offset_count = count;
+        for (int index = 0; index < count; index++) offset[index] = values[index];
       end
     end
     $fclose(file);
@@ -140,6 +152,8 @@ module comet_sar_half_model #(parameter string SIDE = "p") (
     for (int bit_index = 0; bit_index < 9; bit_index++)
       bit_charge[bit_index] = (1 << bit_index) - (bit_index >= 5 ? 1.0 : 0.0);
     for (int index = 0; index < 16; index++) trim_charge[index] = (1 << (index % 4)) / 8.0;
+    offset[0] = 0.0;
+    offset_cm[0] = 0.5;
     if ($value$plusargs("params=%s", path)) load(path);
     if ($value$plusargs("seed=%d", seed)) seed = seed * 2 + (SIDE == "n");
     noisy = $test$plusargs("noise");
@@ -199,66 +213,27 @@ module comet_sar_front (
 
   // the latch resolves this long after the clock edge
   localparam real DECISION_NS = 5.0;
-  localparam int MAX_POINTS = 8;
 
   real top_p, top_n;
-  int  offset_count = 1;
-  real offset_cm [MAX_POINTS];
-  real offset [MAX_POINTS];
-  real comparator_sigma = 0.0;
   int  seed = 7;
   bit  noisy = 0;
 
   comet_sar_half_model #(.SIDE("p")) half_p (.vin(vinp), .track(track), .sw(swp), .trim(trim_p), .top(top_p));
   comet_sar_half_model #(.SIDE("n")) half_n (.vin(vinn), .track(track), .sw(swn), .trim(trim_n), .top(top_n));
 
+  // offset over the common mode, from the parameters read with the P half
   function automatic real offset_at(input real cm);
     int index;
-    if (offset_count == 1) return offset[0];
+    if (half_p.offset_count == 1) return half_p.offset[0];
     index = 1;
-    while (index < offset_count - 1 && cm > offset_cm[index]) index++;
-    return offset[index - 1] + (offset[index] - offset[index - 1]) * (cm - offset_cm[index - 1])
-           / (offset_cm[index] - offset_cm[index - 1]);
+    while (index < half_p.offset_count - 1 && cm > half_p.offset_cm[index]) index++;
+    return half_p.offset[index - 1] + (half_p.offset[index] - half_p.offset[index - 1])
+           * (cm - half_p.offset_cm[index - 1]) / (half_p.offset_cm[index] - half_p.offset_cm[index - 1]);
   endfunction
 
-  task automatic load(input string path);
-    int file, count, status;
-    string name;
-    real value;
-    real values [MAX_POINTS];
-    file = $fopen(path, "r");
-    if (file == 0) $fatal(1, "cannot open %s", path);
-    while (!$feof(file)) begin
-      status = $fscanf(file, "%s", name);
-      if (status != 1) break;
-      if (name != "offset_cm" && name != "offset" && name != "noise") begin
-        void'($fgets(name, file));
-        continue;
-      end
-      status = $fscanf(file, "%d", count);
-      if (status != 1 || count < 1 || count > MAX_POINTS) $fatal(1, "%s: bad count for %s", path, name);
-      for (int index = 0; index < count; index++) begin
-        status = $fscanf(file, "%g", value);
-        if (status != 1) $fatal(1, "%s: %s holds fewer than %0d values", path, name, count);
-        values[index] = value;
-      end
-      if (name == "offset_cm") for (int index = 0; index < count; index++) offset_cm[index] = values[index];
-      if (name == "offset") begin
-        offset_count = count;
-        for (int index = 0; index < count; index++) offset[index] = values[index];
-      end
-      if (name == "noise") comparator_sigma = values[1];
-    end
-    $fclose(file);
-  endtask
-
   initial begin
-    string path;
-    offset[0] = 0.0;
-    offset_cm[0] = 0.5;
     cmp_p = 1'b0;
     cmp_n = 1'b1;
-    if ($value$plusargs("params=%s", path)) load(path);
     if ($value$plusargs("seed=%d", seed)) seed = seed * 2 + 7;
     noisy = $test$plusargs("noise");
   end
@@ -270,7 +245,7 @@ module comet_sar_front (
     half_n.refresh();
     common = 0.5 * (top_p + top_n);
     difference = top_p - top_n + offset_at(common);
-    if (noisy) difference += comparator_sigma * $dist_normal(seed, 0, 1000000) / 1.0e6;
+    if (noisy) difference += half_p.comparator_sigma * $dist_normal(seed, 0, 1000000) / 1.0e6;
     decision = difference > 0.0;
     #(DECISION_NS);
     cmp_p = decision;
