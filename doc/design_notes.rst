@@ -708,10 +708,37 @@ already the planned 30.
 
 ``signoff run`` of cdac_half and cdac_xtalk takes under a minute each
 (extraction, LVS and DRC, the gain_error and crosstalk rows and the layout
-fault), and pytest about 10 s. The last whole CI run is in the next table.
-The budget of the plan is 240 CPU minutes, so a 2-core machine would need
-about 115 minutes, close to the 120-minute limit. The convert runs set both
-figures.
+fault), and pytest about 10 s.
+
+.. list-table:: ``bash .ci/run`` on a fresh clone with an empty HOME, 8 cores, nothing else running
+   :header-rows: 1
+
+   * - Work
+     - Figure
+   * - whole CI run of the commit that added the carry search and the datasheet
+     - 48.8 minutes, 278.4 CPU minutes (``/usr/bin/time``), exit 0, SIGNOFF PASS for cdac_half,
+       cdac_xtalk and comet_sar, 126 tests passed
+   * - comet_sar spec
+     - 2441 s of wall time. The six convert runs took 38 to 41 minutes each
+       from their folder's creation to their last line, against 31 to 33
+       minutes in the whole signoff run above. The model runs took 50 to 88
+       s each, against 43 to 54 s.
+   * - comet_sar faults
+     - 448 s of wall time
+
+The same convert runs cost about a quarter more CPU time in this CI run than
+in the run before it, with no change to the convert deck between them, and
+the finer model ramps account for only about 3 of the 60 extra CPU
+minutes. So the cost of a whole CI run varies by that much on this machine,
+and this run missed the 240 CPU-minute budget of the plan by 38 minutes.
+A 2-core machine would need 110 to 140 minutes, against the 120-minute
+limit of a CI run. This is open. The convert runs are the lever: six of
+them cost 180 to 230 CPU minutes, and the time grid at the decisions adds
+about a third to each. Two cuts have not been tried, because a convert run
+takes half an hour and the grid is what lets the runs finish on the kit's
+cards (R9, R11). One is to place the grid only at the ten comparator edges
+of each frame instead of all twelve clock edges. The other is to shorten
+its 7 ns window at the corners whose decisions end sooner.
 
 Failures and fixes
 ------------------
