@@ -72,7 +72,7 @@ unless a row says otherwise.
        bisects code edges in the model and costs about 2 s of its 40 to 60
        CPU seconds, most of which is the front end on transistors. sar_ctrl
        has 30 registers. ``signoff run signoff/comet_sar.toml`` with every
-       row, the model at 15 samples and four faults took 218.6 CPU minutes
+       row, the model at 15 samples and three faults took 218.6 CPU minutes
        and 39.6 minutes on 8 cores, and the whole CI run 278.4 CPU minutes
        (design notes, CPU time), over the 240 of the plan.
    * - R4
