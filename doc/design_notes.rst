@@ -725,13 +725,17 @@ fault), and pytest about 10 s.
        s each, against 43 to 54 s.
    * - comet_sar faults
      - 448 s of wall time
+   * - whole CI run of the commit that recorded the row above
+     - 47.3 minutes, 260.6 CPU minutes, exit 0, SIGNOFF PASS for all three
+       configurations, 126 tests passed. The convert runs took 34 to 38
+       minutes each, and every figure equalled the run above.
 
 The same convert runs cost about a quarter more CPU time in this CI run than
 in the run before it, with no change to the convert deck between them, and
 the finer model ramps account for only about 3 of the 60 extra CPU
 minutes. So the cost of a whole CI run varies by that much on this machine,
-and this run missed the 240 CPU-minute budget of the plan by 38 minutes.
-A 2-core machine would need 110 to 140 minutes, against the 120-minute
+and the two CI runs missed the 240 CPU-minute budget of the plan by 38 and
+21 minutes. A 2-core machine would need 110 to 140 minutes, against the 120-minute
 limit of a CI run. This is open. The convert runs are the lever: six of
 them cost 180 to 230 CPU minutes, and the time grid at the decisions adds
 about a third to each. Two cuts have not been tried, because a convert run

@@ -73,7 +73,7 @@ unless a row says otherwise.
        CPU seconds, most of which is the front end on transistors. sar_ctrl
        has 30 registers. ``signoff run signoff/comet_sar.toml`` with every
        row, the model at 15 samples and three faults took 218.6 CPU minutes
-       and 39.6 minutes on 8 cores, and the whole CI run 278.4 CPU minutes
+       and 39.6 minutes on 8 cores, and the whole CI runs 278.4 and 260.6 CPU minutes
        (design notes, CPU time), over the 240 of the plan.
    * - R4
      - A break in the Metal4 plane cannot fail crosstalk, because the
@@ -236,8 +236,9 @@ R9 to R17 were added.
      - CPU time of every bench from the last CI run.
      - convert runs with a 45-minute time-out. Six convert runs of 30 to 39
        CPU minutes each take most of CI. A whole signoff run of comet_sar
-       took 218.6 CPU minutes, but the CI run that followed took 278.4 CPU
-       minutes in all, because the same convert runs cost a quarter more.
+       took 218.6 CPU minutes, but the two CI runs that followed took 278.4
+       and 260.6 CPU minutes in all, because the same convert runs cost up
+       to a quarter more.
        That misses the 240 CPU minutes of the plan, and is open in the
        design notes (CPU time) with the cuts not yet tried.
    * - R14
