@@ -47,7 +47,9 @@ real-number SystemVerilog model (`model/comet_sar_model.sv`), whose
 parameters come from a front-end bench on the same transistors at the same
 corner and mismatch sample. Every row is met by `signoff run` on this
 revision, the model rows by `signoff sim signoff/comet_sar.toml model` at
-each corner, and `signoff/pending`, which CI prints, is empty.
+each corner. `signoff/pending`, which CI prints, holds one item of the
+project's own: the last CI runs took 260 to 280 CPU minutes, over the 240 of
+the plan (design notes, CPU time).
 
 The convert bench places time points every 100 ps for 7 ns after each
 comparator clock edge, because with the simulator's own steps the latch's
