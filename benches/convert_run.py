@@ -67,10 +67,9 @@ def main(argv):
         else:
             check_conversions(inputs, codes, args.conversions)
             error = None
-        diffs = None
+        modelled = None
         if not corner["seed"]:
             modelled, front = model_codes(folder, corner, inputs)
-            diffs = [model - int(code) for model, code in zip(modelled, codes)]
     except (SpiceError, ModelError, FitError, OSError, ValueError) as problem:
         print(f"convert: {problem}", file=sys.stderr)
         return 1
@@ -78,8 +77,8 @@ def main(argv):
     print(f"# {where}: whole converter on transistors, extracted array, synthesized logic")
     for index, (vin, code) in enumerate(zip(inputs, codes)):
         line = f"# {vin:+.4f} V -> {int(code)}"
-        if diffs is not None:
-            line += f", model {int(code) + diffs[index]}"
+        if modelled is not None:
+            line += f", model {modelled[index]}"
         print(line)
     for name in ("power_uw", "vdd_power_uw", "vref_power_uw"):
         print(f"{name} = {figures[name]:.4f}")
@@ -87,11 +86,11 @@ def main(argv):
         print(f"fit_error_lsb = {error:.4f}")
     else:
         print(f"# {args.conversions} conversions: no fit")
-    if diffs is not None:
+    if modelled is not None:
         for line in front.summary():
             print(line)
         print("# code_diff_lsb: model against transistors on the same inputs, trim code 8")
-        print(f"code_diff_lsb = {max(abs(diff) for diff in diffs)}")
+        print(f"code_diff_lsb = {max(abs(model - int(code)) for model, code in zip(modelled, codes))}")
     else:
         print("# the model is compared at each corner's nominal run only")
     return 0

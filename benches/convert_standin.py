@@ -10,7 +10,6 @@ runs ngspice and prints the deck's figures as stand-in figures.
 """
 
 import argparse
-import glob
 import os
 import re
 import resource
@@ -24,7 +23,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "python"))
 
 from comet_sar.fit import FitError, check_conversions, fit_error_lsb, read_conversions, read_figures  # noqa: E402
-from comet_sar.spicerun import SpiceError, deck_body, kit_folder  # noqa: E402
+from comet_sar.spicerun import SpiceError, deck_body, kit_folder, write_spiceinit  # noqa: E402
 
 CELLS = ["sample_switch", "comparator", "plate_driver", "trim_driver", "trim_reset"]
 DEVICES = ("sg13_lv_nmos", "sg13_lv_pmos")
@@ -163,11 +162,7 @@ def write_run(folder, copies, kit, corner, options, args, overrides):
     with open(os.path.join(folder, "run.sp"), "w") as handle:
         handle.write("\n".join(lines) + "\n")
 
-    # the start-up lines that signoff gives its own runs
-    init = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
-    init += [f"osdi {path}" for path in sorted(glob.glob(os.path.join(kit, "libs.tech", "ngspice", "osdi", "*.osdi")))]
-    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
-        handle.write("\n".join(init) + "\n")
+    write_spiceinit(folder)
     return count, moved
 
 

@@ -43,8 +43,7 @@ def main(argv):
                            f"+trim_p={words[0]:04x}", f"+trim_n={words[1]:04x}"], args.seed)
         inputs = [float(line.split()[0]) for line in lines]
         codes = [[int(field) for field in line.split()[1:]] for line in lines]
-        codes_p = [(words[0] >> shift) & 15 for shift in (12, 8, 4, 0)]
-        codes_n = [(words[1] >> shift) & 15 for shift in (12, 8, 4, 0)]
+        codes_p, codes_n = trim.word_codes(words[0]), trim.word_codes(words[1])
         trim.write_capture(args.capture, args.die, codes_p, codes_n, inputs, codes)
     except (ModelError, ValueError, OSError) as error:
         print(f"capture: {error}", file=sys.stderr)

@@ -15,7 +15,7 @@ import sys
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "python"))
 
-from comet_sar import spicerun  # noqa: E402
+from comet_sar import fit, spicerun  # noqa: E402
 from comet_sar.spicerun import SpiceError  # noqa: E402
 
 NS = 1e-9
@@ -255,14 +255,12 @@ def run_offset(folder, header_text, netlist):
 
 
 def read_figures(log, names):
-    figures = {}
-    for line in log.splitlines():
-        fields = line.replace("=", " ").split()
-        if len(fields) == 2 and fields[0] in names:
-            figures[fields[0]] = float(fields[1])
-    missing = [name for name in names if name not in figures or not math.isfinite(figures[name])]
+    """The named figures of a log, each printed once with a finite value."""
+    figures = fit.read_figures(log.splitlines())
+    missing = [name for name in names
+               if name not in figures or name in figures.conflicts or not math.isfinite(figures[name])]
     if missing:
-        raise SpiceError("not printed: " + " ".join(missing))
+        raise SpiceError("not printed once as a number: " + " ".join(missing))
     return figures
 
 

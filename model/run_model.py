@@ -148,8 +148,7 @@ def main(argv):
 
         # the tester's own analysis of a capture that the model wrote
         capture = os.path.join(folder, "model", "trimmed.cap")
-        codes_p = [(words[0] >> shift) & 15 for shift in (12, 8, 4, 0)]
-        codes_n = [(words[1] >> shift) & 15 for shift in (12, 8, 4, 0)]
+        codes_p, codes_n = trim.word_codes(words[0]), trim.word_codes(words[1])
         trim.write_capture(capture, "model", codes_p, codes_n, inputs, codes)
         analysed = subprocess.run([sys.executable, "-m", "comet_sar.trim", "analyse", capture],
                                   capture_output=True, text=True,
