@@ -77,8 +77,9 @@ else
   let v_trip = -1
   meas tran v_trip find v(xdut.dp) at=$&t_latch
   let t_int_ns = (t_latch - t_edge)*1e9
+  * meas has printed v_trip already; a second echo would round it to
+  * other digits and read as a second value
   echo "t_int_ns = $&t_int_ns"
-  echo "v_trip = $&v_trip"
 end
 .endc
 .end
