@@ -33,28 +33,28 @@ vsrcn srcn 0 pwl(0 {vcm_in-d1/2}
 rinp srcp vinp 1k
 rinn srcn vinn 1k
 
-* time points every 100 ps for 7 ns after each rising clock edge
-* The comparator latch regenerates within a few hundred ps. Longer steps let the
-* integration damp that mode, so small inputs stay undecided or come out inverted.
-vgrid grid 0 pwl(0 0
-+ {period/2+0.5n} 0 {period/2+0.6n} 1 {period/2+0.7n} 0 {period/2+0.8n} 1 {period/2+0.9n} 0 {period/2+1.0n} 1 {period/2+1.1n} 0 {period/2+1.2n} 1
-+ {period/2+1.3n} 0 {period/2+1.4n} 1 {period/2+1.5n} 0 {period/2+1.6n} 1 {period/2+1.7n} 0 {period/2+1.8n} 1 {period/2+1.9n} 0 {period/2+2.0n} 1
-+ {period/2+2.1n} 0 {period/2+2.2n} 1 {period/2+2.3n} 0 {period/2+2.4n} 1 {period/2+2.5n} 0 {period/2+2.6n} 1 {period/2+2.7n} 0 {period/2+2.8n} 1
-+ {period/2+2.9n} 0 {period/2+3.0n} 1 {period/2+3.1n} 0 {period/2+3.2n} 1 {period/2+3.3n} 0 {period/2+3.4n} 1 {period/2+3.5n} 0 {period/2+3.6n} 1
-+ {period/2+3.7n} 0 {period/2+3.8n} 1 {period/2+3.9n} 0 {period/2+4.0n} 1 {period/2+4.1n} 0 {period/2+4.2n} 1 {period/2+4.3n} 0 {period/2+4.4n} 1
-+ {period/2+4.5n} 0 {period/2+4.6n} 1 {period/2+4.7n} 0 {period/2+4.8n} 1 {period/2+4.9n} 0 {period/2+5.0n} 1 {period/2+5.1n} 0 {period/2+5.2n} 1
-+ {period/2+5.3n} 0 {period/2+5.4n} 1 {period/2+5.5n} 0 {period/2+5.6n} 1 {period/2+5.7n} 0 {period/2+5.8n} 1 {period/2+5.9n} 0 {period/2+6.0n} 1
-+ {period/2+6.1n} 0 {period/2+6.2n} 1 {period/2+6.3n} 0 {period/2+6.4n} 1 {period/2+6.5n} 0 {period/2+6.6n} 1 {period/2+6.7n} 0 {period/2+6.8n} 1
-+ {period/2+6.9n} 0 {period/2+7.0n} 1 {period/2+7.1n} 0 {period/2+7.2n} 1 {period/2+7.3n} 0 {period/2+7.4n} 1 {period/2+7.5n} 0 {period} 0
-+ r=0)
-rgrid grid 0 1meg
+* time step limit while the comparator decides: a 400 MHz sine on a 100 pF
+* node, switched on from 0.3 to 10 ns after each rising clock edge. The
+* truncation error of its charge holds the step near 0.09 ns (0.2 ns at most).
+* Longer steps let the integration damp the latch's growing mode, so small
+* inputs stay undecided or come out inverted; at 200 MHz decision_step already
+* inverts one. A PWL corner every 0.1 ns did the same job at about 1.7 times the
+* extra Newton iterations, since each corner restarts the step at a tenth of
+* the gap with first-order integration. With the limit at the ten comparator
+* edges of each frame alone the run at ff_hot stopped on the kit's cards
+* (design notes, step limit in place of the grid), so it stays at every edge.
+vwin win 0 pulse(0 1 {period/2+0.3n} 0.1n 0.1n 9.7n {period})
+* 2.513274e9 rad/s is 400 MHz
+bgrid grid 0 v = v(win)*sin(2.513274e9*time)
+cgrid grid 0 100p
 
 .include benches/comet_sar_dut.inc
 
 .save v(srcp) v(srcn) v(vdd) v(vref) v(valid) v(clk) v(dout9) v(dout8) v(dout7) v(dout6) v(dout5)
 + v(dout4) v(dout3) v(dout2) v(dout1) v(dout0) i(vvdd) i(vvref)
 + v(xdut.top_p) v(xdut.top_n) v(xdut.cmp_clk) v(xdut.cmp_p) v(xdut.cmp_n)
-.tran 10n {(2+12*conversions)*period}
+* the last VALID rises at (12 conversions - 1) periods and is read 100 ns later
+.tran 10n {(12*conversions-0.55)*period}
 
 .control
 run
@@ -111,6 +111,8 @@ else
   let vref_power_uw = pvref*1e6
   print power_uw vdd_power_uw vref_power_uw
 end
+* simulator effort, for the CPU record (not figures: the names have spaces)
+rusage traniter tranpoints accept rejected trantime
 wrdata convert_waves.txt v(xdut.top_p) v(xdut.top_n) v(xdut.cmp_clk) v(xdut.cmp_p) v(xdut.cmp_n) v(clk) v(valid)
 .endc
 .end

@@ -25,19 +25,11 @@ xcn inn 0 cap_cmim w=28.6u l=28.6u
 
 xdut inp inn clk outp outn vdd 0 comparator
 
-* time points every 100 ps for 7 ns after each rising clock edge, as in the convert bench
-vgrid grid 0 pwl(0 0
-+ {period/2+0.5n} 0 {period/2+0.6n} 1 {period/2+0.7n} 0 {period/2+0.8n} 1 {period/2+0.9n} 0 {period/2+1.0n} 1 {period/2+1.1n} 0 {period/2+1.2n} 1
-+ {period/2+1.3n} 0 {period/2+1.4n} 1 {period/2+1.5n} 0 {period/2+1.6n} 1 {period/2+1.7n} 0 {period/2+1.8n} 1 {period/2+1.9n} 0 {period/2+2.0n} 1
-+ {period/2+2.1n} 0 {period/2+2.2n} 1 {period/2+2.3n} 0 {period/2+2.4n} 1 {period/2+2.5n} 0 {period/2+2.6n} 1 {period/2+2.7n} 0 {period/2+2.8n} 1
-+ {period/2+2.9n} 0 {period/2+3.0n} 1 {period/2+3.1n} 0 {period/2+3.2n} 1 {period/2+3.3n} 0 {period/2+3.4n} 1 {period/2+3.5n} 0 {period/2+3.6n} 1
-+ {period/2+3.7n} 0 {period/2+3.8n} 1 {period/2+3.9n} 0 {period/2+4.0n} 1 {period/2+4.1n} 0 {period/2+4.2n} 1 {period/2+4.3n} 0 {period/2+4.4n} 1
-+ {period/2+4.5n} 0 {period/2+4.6n} 1 {period/2+4.7n} 0 {period/2+4.8n} 1 {period/2+4.9n} 0 {period/2+5.0n} 1 {period/2+5.1n} 0 {period/2+5.2n} 1
-+ {period/2+5.3n} 0 {period/2+5.4n} 1 {period/2+5.5n} 0 {period/2+5.6n} 1 {period/2+5.7n} 0 {period/2+5.8n} 1 {period/2+5.9n} 0 {period/2+6.0n} 1
-+ {period/2+6.1n} 0 {period/2+6.2n} 1 {period/2+6.3n} 0 {period/2+6.4n} 1 {period/2+6.5n} 0 {period/2+6.6n} 1 {period/2+6.7n} 0 {period/2+6.8n} 1
-+ {period/2+6.9n} 0 {period/2+7.0n} 1 {period/2+7.1n} 0 {period/2+7.2n} 1 {period/2+7.3n} 0 {period/2+7.4n} 1 {period/2+7.5n} 0 {period} 0
-+ r=0)
-rgrid grid 0 1meg
+* the convert bench's time step limit while the comparator decides (see there)
+vwin win 0 pulse(0 1 {period/2+0.3n} 0.1n 0.1n 9.7n {period})
+* 2.513274e9 rad/s is 400 MHz
+bgrid grid 0 v = v(win)*sin(2.513274e9*time)
+cgrid grid 0 100p
 
 .save v(inp) v(inn) v(outp) v(outn) v(clk) v(xdut.sp_b) v(xdut.sn_b)
 .tran 10n {9*period}

@@ -192,8 +192,10 @@ before its clock edge found 9 wrong decisions at ff_hot (largest residue
 2.6 mV, 1.4 LSB) and 7 at tt (0.77 mV). This caused the alternating
 residuals at ff_hot, and its sensitivity to the logic's load moved the first
 conversion by 4 codes between the two stand-ins. The convert and power-up
-benches now add time points every 100 ps from 0.5 to 7.5 ns after each
-rising clock edge.
+benches then added time points every 100 ps from 0.5 to 7.5 ns after each
+rising clock edge (the time grid). The convert bench has since replaced the
+grid with a cheaper step limit (below); power_up and hold_droop, which run
+outside CI, keep the grid with which their figures here were made.
 
 .. list-table:: ``python3 benches/convert_standin.py --corner ff_hot`` (schematic with estimated loads, before the array was drawn)
    :header-rows: 1
@@ -216,6 +218,71 @@ inputs of 0.25 to 2 mV. With the convert bench's steps 6 of its 8 decisions
 at ff_hot stay undecided and both 2 mV decisions come out inverted. With the
 grid every decision is right at tt, ss_cold and ff_hot, as with a 10 ps
 largest step. A window that ends at 4.5 ns is too short at tt and ss_cold.
+
+Step limit in place of the grid
+   Each PWL corner of the grid is a breakpoint, after which ngspice restarts
+   with first-order integration and a step of a tenth of the gap, so the
+   0.1 ns grid cost about 340 time points per clock edge, 34,000 of the
+   49,000 points of a convert run at tt. The convert bench now limits the
+   step with a 400 MHz sine on a separate 100 pF node, switched on from 0.3
+   to 10 ns after each comparator clock edge: the truncation error of its
+   charge holds the step near 0.09 ns (at most 0.2 ns) with no breakpoint.
+   The window is longer than the grid's, since the 0.25 mV decision at
+   ss_cold takes 7.2 ns. The candidates were run on ``decision_step``
+   decks outside this repository at tt, ss_cold and ff_hot, against the same
+   deck with a 10 ps largest step (time to half the supply on the latch
+   nodes, 24 decisions):
+
+   .. list-table:: ``decision_step`` variants, one run each
+      :header-rows: 1
+
+      * - Step control
+        - Decisions that differ from the 10 ps run
+        - Largest time difference where both decided alike (ns)
+        - Newton iterations at tt
+      * - ngspice's own steps
+        - 16
+        - 0.06
+        - 6,342
+      * - grid, 0.1 ns from 0.5 to 7.5 ns
+        - 0
+        - 0.02
+        - 12,332
+      * - sine 200 MHz, 0.3 to 10 ns
+        - 4
+        - 0.31
+        - 8,574
+      * - sine 300 MHz, 0.3 to 10 ns
+        - 0
+        - 0.05
+        - 9,299
+      * - sine 400 MHz, 0.3 to 10 ns (chosen)
+        - 0
+        - 0.07
+        - 9,833
+      * - sine 500 MHz, 0.3 to 15 ns
+        - 0
+        - 0.06
+        - 12,776
+
+   400 MHz keeps a factor of two from the first frequency that decides
+   wrongly. ``decision_step`` now uses the same limit and gives no wrong and
+   no undecided decision at tt, ss_cold and ff_hot (``signoff sim
+   signoff/comet_sar.toml decision_step``).
+
+   On the whole converter (``signoff sim signoff/comet_sar.toml convert`` at
+   tt, ss_cold and ff_hot, the six runs that CI makes, seven runs side by
+   side with one run of the grid deck) the limit gave the same 48 codes as
+   the grid in the last CI run, the same fit errors and agreement, and ran
+   through on the kit's cards at every corner. At tt it took 33,173 time
+   points against 49,133 and about 34.2 CPU minutes against 40.3 for the
+   grid deck beside it (176,051 Newton iterations there). A second trial
+   switched the limit on only at the ten comparator edges of each frame:
+   the run at ff_hot stopped with "timestep too small" at 14.8 us, the stop
+   of the convergence note below, so the limit stays at every rising edge.
+   The deck now also ends 0.45 periods after the last VALID edge is read,
+   instead of 2.55 periods later; the steps before that are unchanged, and
+   the 769 points after it (2.3 %) are saved.
 The other candidates for the ff_hot fit were each ruled out by a run: inputs
 in ascending order gave 2.32 LSB against 2.36, and the drift below does not
 reach 1 LSB. The decision row is not affected, because the compare bench
@@ -735,17 +802,29 @@ in the run before it, with no change to the convert deck between them, and
 the finer model ramps account for only about 3 of the 60 extra CPU
 minutes. So the cost of a whole CI run varies by that much on this machine,
 and the two CI runs missed the 240 CPU-minute budget of the plan by 38 and
-21 minutes. A 2-core machine would need 110 to 140 minutes, against the 120-minute
-limit of a CI run. This is open. The convert runs are the lever: six of
-them cost 180 to 230 CPU minutes, and the time grid at the decisions adds
-about a third to each. Two cuts have not been tried, because a convert run
-takes half an hour and the grid is what lets the runs finish on the kit's
-cards (R9, R11). One is to place the grid only at the ten comparator edges
-of each frame instead of all twelve clock edges. The other is to shorten
-its 7 ns window at the corners whose decisions end sooner.
+21 minutes. A 2-core machine would need 110 to 140 minutes, against the
+120-minute limit of a CI run. The convert runs are the lever: six of them
+cost 180 to 230 CPU minutes. Of the cuts to the time grid, the step limit
+that replaced it (see the step limit in place of the grid) saves about 15 %
+of a convert run and the earlier end of the deck about 2 %. Placing the
+limit at the comparator edges alone brought the convergence stop back at
+ff_hot and was dropped. The CI runs with the step limit are recorded in the
+table above as they are made.
 
 Failures and fixes
 ------------------
+
+Trip level printed twice
+   The front end reads each figure of its decks once and refuses a name
+   printed with two values. The offset deck printed v_trip twice, by its
+   ``meas`` line (seven digits) and by an ``echo`` (six digits), so a value
+   whose seventh digit was not 0 read as two values. A CI run of the commit
+   that added that refusal failed on it in 12 of the 15 model runs and in the
+   three nominal convert runs, and so the trim_reset_track fault could catch
+   nothing. The run that checked the commit had drawn a value ending in 0.
+   The deck now leaves the figure to its ``meas`` line, and
+   ``signoff sim signoff/comet_sar.toml model --corner tt`` gives
+   dnl_trimmed 0.11 to 0.18 LSB over its five samples again.
 
 Front end with floating trim nodes
    With trim_reset wired to TRACK (the planted fault) the trim nodes float
@@ -873,7 +952,9 @@ Convergence of the whole-converter run
    met and left the pending list. Why the forced points avoid the NaN
    iterate is not known, since the reproducer above, which has no such
    points, still stops. A change of the bench's time steps may bring the
-   stop back. The codes were the same as those of the stand-in, and the
+   stop back: the step limit that replaced the grid ran through at every
+   corner, but the same limit at the comparator edges alone stopped at
+   ff_hot at 14.8 us. The codes were the same as those of the stand-in, and the
    power at tt was 3.80 against 3.79 uW, the gate leakage of the logic.
 
    Before the cause was found, ``signoff sim signoff/comet_sar.toml convert

@@ -187,9 +187,11 @@ R9 to R17 were added.
        ff_hot fit. With gate current off in the flip-flop cells alone the
        deck stopped at 40.6 us at ss_cold, so every standard cell is on the
        copy. With the time grid at the decisions (R11) all six
-       whole-converter runs on the kit's full cards ran through in the last
-       CI run, and power and dc_inputs were met by signoff. Why the grid
-       avoids the NaN is not known.
+       whole-converter runs on the kit's full cards ran through in CI, and
+       power and dc_inputs were met by signoff; so they did with the step
+       limit that replaced it. Why these avoid the NaN is not known: the
+       same limit at the ten comparator edges of a frame alone stopped at
+       ff_hot at 14.8 us.
    * - R10
      - CI printed a stand-in line for the every-corner row dc_inputs as met
        from a run at tt alone.
@@ -212,7 +214,10 @@ R9 to R17 were added.
        for 7 ns after each rising clock edge the ff_hot fit fell from 2.36
        to 0.83 LSB with no wrong decision (wire-load estimates), and to
        0.46 LSB on the final array. ``decision_step`` isolates it, and input
-       order, droop and the trim nodes were ruled out by runs. The droop of
+       order, droop and the trim nodes were ruled out by runs. A 400 MHz
+       step limit from 0.3 to 10 ns after each edge has since replaced the
+       grid at about 15 % less CPU time, with the same 48 codes in the six
+       convert runs and no wrong decision in ``decision_step`` at any corner. The droop of
        0.54 LSB per frame at ff_hot stays above its 0.3 LSB budget line and
        is recorded as open.
    * - R12

@@ -51,15 +51,17 @@ each corner. `signoff/pending`, which CI prints, holds one item of the
 project's own: the last CI runs took 260 to 280 CPU minutes, over the 240 of
 the plan (design notes, CPU time).
 
-The convert bench places time points every 100 ps for 7 ns after each
-comparator clock edge, because with the simulator's own steps the latch's
-regeneration was damped and small residues were decided wrongly. With those
-points the whole-converter runs ran through on the kit's cards, where every
-earlier run had stopped on a NaN that the cards reach in the flip-flop
-cells' gate-current branch (design notes). Why the points avoid it is not
-known. The stand-in of those runs (`make standin-all`, gate current off
-inside the standard cells only) gave the same codes and is kept as a make
-target outside CI.
+The convert bench holds the time step near 0.1 ns for 10 ns after each
+comparator clock edge (a 400 MHz sine on a separate node), because with the
+simulator's own steps the latch's regeneration was damped and small residues
+were decided wrongly. It first did this with time points every 100 ps, at
+about 1.2 times the CPU time of a run. With either, the whole-converter runs
+ran through on the kit's cards, where every earlier run had stopped on a NaN
+that the cards reach in the flip-flop cells' gate-current branch (design
+notes). Why they avoid it is not known, and the same limit at the comparator
+edges alone stopped at ff_hot. The stand-in of those runs (`make
+standin-all`, gate current off inside the standard cells only) gave the same
+codes and is kept as a make target outside CI.
 
 ![DNL and INL before and after trim](doc/plots/linearity.png)
 
