@@ -796,6 +796,15 @@ fault), and pytest about 10 s.
      - 47.3 minutes, 260.6 CPU minutes, exit 0, SIGNOFF PASS for all three
        configurations, 126 tests passed. The convert runs took 34 to 38
        minutes each, and every figure equalled the run above.
+   * - whole CI run of the commit that put the step limit in place of the
+       grid
+     - 39.5 minutes, 223.9 CPU minutes, exit 0, SIGNOFF PASS for all three
+       configurations, 126 tests passed. comet_sar spec 1876 s and faults
+       454 s of wall time. The six convert runs took 1,777 to 1,844 s of
+       transient analysis (29.6 to 30.7 minutes) and 145,203 to 147,231
+       Newton iterations each, and gave the same 48 codes, fit errors,
+       power and agreement as the two runs above; every other row equalled
+       them too.
 
 The same convert runs cost about a quarter more CPU time in this CI run than
 in the run before it, with no change to the convert deck between them, and
@@ -808,8 +817,12 @@ cost 180 to 230 CPU minutes. Of the cuts to the time grid, the step limit
 that replaced it (see the step limit in place of the grid) saves about 15 %
 of a convert run and the earlier end of the deck about 2 %. Placing the
 limit at the comparator edges alone brought the convergence stop back at
-ff_hot and was dropped. The CI runs with the step limit are recorded in the
-table above as they are made.
+ff_hot and was dropped. The first CI run with the step limit took 223.9 CPU
+minutes, 16 under the budget, of which the six convert runs took about 181.
+That margin is smaller than the 18 minutes by which the two runs before it
+differed, so a slow day may still come near the budget. On 2 cores the same
+work would need about 112 minutes if both cores stayed busy throughout,
+inside the 120 minutes of a CI run but with little room.
 
 Failures and fixes
 ------------------
