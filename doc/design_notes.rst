@@ -218,6 +218,10 @@ inputs of 0.25 to 2 mV. With the convert bench's steps 6 of its 8 decisions
 at ff_hot stay undecided and both 2 mV decisions come out inverted. With the
 grid every decision is right at tt, ss_cold and ff_hot, as with a 10 ps
 largest step. A window that ends at 4.5 ns is too short at tt and ss_cold.
+The other candidates for the ff_hot fit were each ruled out by a run: inputs
+in ascending order gave 2.32 LSB against 2.36, and the drift below does not
+reach 1 LSB. The decision row is not affected, because the compare bench
+already steps at 0.05 ns.
 
 Step limit in place of the grid
    Each PWL corner of the grid is a breakpoint, after which ngspice restarts
@@ -225,7 +229,7 @@ Step limit in place of the grid
    0.1 ns grid cost about 340 time points per clock edge, 34,000 of the
    49,000 points of a convert run at tt. The convert bench now limits the
    step with a 400 MHz sine on a separate 100 pF node, switched on from 0.3
-   to 10 ns after each comparator clock edge: the truncation error of its
+   to 10 ns after each rising clock edge: the truncation error of its
    charge holds the step near 0.09 ns (at most 0.2 ns) with no breakpoint.
    The window is longer than the grid's, since the 0.25 mV decision at
    ss_cold takes 7.2 ns. The candidates were run on ``decision_step``
@@ -280,13 +284,11 @@ Step limit in place of the grid
    switched the limit on only at the ten comparator edges of each frame:
    the run at ff_hot stopped with "timestep too small" at 14.8 us, the stop
    of the convergence note below, so the limit stays at every rising edge.
-   The deck now also ends 0.45 periods after the last VALID edge is read,
-   instead of 2.55 periods later; the steps before that are unchanged, and
-   the 769 points after it (2.3 %) are saved.
-The other candidates for the ff_hot fit were each ruled out by a run: inputs
-in ascending order gave 2.32 LSB against 2.36, and the drift below does not
-reach 1 LSB. The decision row is not affected, because the compare bench
-already steps at 0.05 ns.
+   The deck now also ends 0.45 periods after the last VALID edge, which it
+   reads 0.24 periods after the edge, instead of 3 periods after it; the
+   steps before the new end are unchanged, and the 769 points after it
+   (2.3 %) are saved.
+
 
 Top-plate and trim-node drift
    ``hold_droop`` holds both halves through eight conversion frames in the
