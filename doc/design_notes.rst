@@ -807,6 +807,12 @@ fault), and pytest about 10 s.
        Newton iterations each, and gave the same 48 codes, fit errors,
        power and agreement as the two runs above; every other row equalled
        them too.
+   * - whole CI run of the commit that recorded the row above
+     - 37.6 minutes, 215.4 CPU minutes, exit 0, SIGNOFF PASS for all three
+       configurations, 126 tests passed, pending list empty. comet_sar spec
+       1803 s and faults 412 s. The convert runs took 1,702 to 1,772 s of
+       transient analysis each; the codes and the whole row table equalled
+       the run above.
 
 The same convert runs cost about a quarter more CPU time in this CI run than
 in the run before it, with no change to the convert deck between them, and
@@ -819,12 +825,13 @@ cost 180 to 230 CPU minutes. Of the cuts to the time grid, the step limit
 that replaced it (see the step limit in place of the grid) saves about 15 %
 of a convert run and the earlier end of the deck about 2 %. Placing the
 limit at the comparator edges alone brought the convergence stop back at
-ff_hot and was dropped. The first CI run with the step limit took 223.9 CPU
-minutes, 16 under the budget, of which the six convert runs took about 181.
-That margin is smaller than the 18 minutes by which the two runs before it
-differed, so a slow day may still come near the budget. On 2 cores the same
-work would need about 112 minutes if both cores stayed busy throughout,
-inside the 120 minutes of a CI run but with little room.
+ff_hot and was dropped. The two CI runs with the step limit took 223.9 and
+215.4 CPU minutes, 16 and 25 under the budget, of which the six convert runs
+took about 181 and 174. The first margin is smaller than the 18 minutes by
+which the two runs before the limit differed, so a slow day may still come
+near the budget. On 2 cores the same work would need 108 to 112 minutes if
+both cores stayed busy throughout, inside the 120 minutes of a CI run but
+with little room.
 
 Failures and fixes
 ------------------

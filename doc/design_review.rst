@@ -76,8 +76,8 @@ unless a row says otherwise.
        and 39.6 minutes on 8 cores, and the whole CI runs 278.4 and 260.6 CPU minutes
        (design notes, CPU time), over the 240 of the plan. With the step
        limit in place of the time grid (R11) a convert run costs about 30
-       CPU minutes in CI, and the whole CI run took 223.9 CPU minutes and
-       39.5 minutes, within the plan.
+       CPU minutes in CI, and the two whole CI runs since took 223.9 and
+       215.4 CPU minutes and 39.5 and 37.6 minutes, within the plan.
    * - R4
      - A break in the Metal4 plane cannot fail crosstalk, because the
        aggressor's field never reaches Metal4.
@@ -248,8 +248,9 @@ R9 to R17 were added.
        and 260.6 CPU minutes in all, because the same convert runs cost up
        to a quarter more, which missed the 240 CPU minutes of the plan. The
        step limit that replaced the time grid brought the convert runs to
-       29.6 to 30.7 CPU minutes in CI and the whole CI run to 223.9 CPU
-       minutes, within the plan by 16 minutes (design notes, CPU time).
+       28.4 to 30.7 CPU minutes in CI and the whole CI runs to 223.9 and
+       215.4 CPU minutes, within the plan by 16 and 25 minutes (design
+       notes, CPU time).
    * - R14
      - The agreement row could get no figure, because a deck's post script
        has no corner header and benches share no results.

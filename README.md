@@ -47,9 +47,9 @@ real-number SystemVerilog model (`model/comet_sar_model.sv`), whose
 parameters come from a front-end bench on the same transistors at the same
 corner and mismatch sample. Every row is met by `signoff run` on this
 revision, the model rows by `signoff sim signoff/comet_sar.toml model` at
-each corner. `signoff/pending`, which CI prints, is empty. The last CI run
-took 39.5 minutes and 223.9 CPU minutes on 8 cores, within the 240 of the
-plan (design notes, CPU time).
+each corner. `signoff/pending`, which CI prints, is empty. The last two CI
+runs took 39.5 and 37.6 minutes, 223.9 and 215.4 CPU minutes on 8 cores,
+within the 240 of the plan (design notes, CPU time).
 
 The convert bench holds the time step near 0.1 ns for 10 ns after each
 comparator clock edge (a 400 MHz sine on a separate node), because with the
