@@ -25,11 +25,8 @@ xcn inn 0 cap_cmim w=28.6u l=28.6u
 
 xdut inp inn clk outp outn vdd 0 comparator
 
-* the convert bench's time step limit while the comparator decides (see there)
-vwin win 0 pulse(0 1 {period/2+0.3n} 0.1n 0.1n 9.7n {period})
-* 2.513274e9 rad/s is 400 MHz
-bgrid grid 0 v = v(win)*sin(2.513274e9*time)
-cgrid grid 0 100p
+* the convert bench's time step limit while the comparator decides
+.include benches/step_limit.inc
 
 .save v(inp) v(inn) v(outp) v(outn) v(clk) v(xdut.sp_b) v(xdut.sn_b)
 .tran 10n {9*period}

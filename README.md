@@ -52,7 +52,7 @@ runs took 39.5 and 37.6 minutes, 223.9 and 215.4 CPU minutes on 8 cores,
 within the 240 of the plan (design notes, CPU time).
 
 The convert bench holds the time step near 0.1 ns for 10 ns after each
-comparator clock edge (a 400 MHz sine on a separate node), because with the
+rising clock edge (a 400 MHz sine on a separate node, `benches/step_limit.inc`), because with the
 simulator's own steps the latch's regeneration was damped and small residues
 were decided wrongly. It first did this with time points every 100 ps, at
 about 1.2 times the CPU time of a run. With either, the whole-converter runs
