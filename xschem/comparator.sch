@@ -4,14 +4,322 @@ K {}
 V {}
 S {}
 E {}
-C {ipin.sym} -200 -120 0 0 {name=p1 lab=INP}
-C {ipin.sym} -200 -90 0 0 {name=p2 lab=INN}
-C {ipin.sym} -200 -60 0 0 {name=p3 lab=CLK}
-C {opin.sym} -200 -30 0 0 {name=p4 lab=OUTP}
-C {opin.sym} -200 0 0 0 {name=p5 lab=OUTN}
-C {iopin.sym} -200 30 0 0 {name=p6 lab=VDD}
-C {iopin.sym} -200 60 0 0 {name=p7 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 -100 0 0 {name=M1
+T {clock inverter} 160 -870 0 0 0.4 0.4 {}
+T {first stage} 500 -870 0 0 0.4 0.4 {}
+T {second stage and latch} 1190 -870 0 0 0.4 0.4 {}
+T {set inverters} 2200 -870 0 0 0.4 0.4 {}
+T {output latch} 2600 -870 0 0 0.4 0.4 {}
+T {1u: sharp CLKB into
+the tail gate} 330 -770 0 0 0.2 0.2 {}
+T {0.5u: pulls CLKB low
+to start integration} 330 -650 0 0 0.2 0.2 {}
+T {1u/2u: about 4.4 uA a side
+at tt, deeper weak
+inversion and about 10 %
+less noise than 1u/1u} 780 -770 0 0 0.2 0.2 {}
+T {8u/0.2u in 4 fingers: weak
+inversion (gm/id near 20),
+about 9 fF at each input} 560 -400 0 1 0.2 0.2 {}
+T {8u/0.2u in 4 fingers: weak
+inversion (gm/id near 20),
+about 9 fF at each input} 840 -400 0 0 0.2 0.2 {}
+T {3u x 1u gate: about 45
+fF on each Di node, sets
+the noise near 220 uV
+rms at tt} 410 -180 0 1 0.2 0.2 {}
+T {3u x 1u gate: about 45
+fF on each Di node, sets
+the noise near 220 uV
+rms at tt} 990 -180 0 0 0.2 0.2 {}
+T {0.3u: clears Di within
+the reset half, adds
+little capacitance} 500 420 0 1 0.2 0.2 {}
+T {0.3u: clears Di within
+the reset half, adds
+little capacitance} 900 420 0 0 0.2 0.2 {}
+T {0.3u: precharge within
+the reset half, small
+for little clock
+feedthrough} 1220 -600 0 1 0.2 0.2 {}
+T {0.3u: precharge within
+the reset half, small
+for little clock
+feedthrough} 1980 -600 0 0 0.2 0.2 {}
+T {0.3u: restores the
+high side, light
+load} 1440 -600 0 1 0.2 0.2 {}
+T {0.3u: restores the
+high side, light
+load} 1760 -600 0 0 0.2 0.2 {}
+T {0.5u: regeneration
+under 1 ns at tt} 1440 -150 0 1 0.2 0.2 {}
+T {0.5u: regeneration
+under 1 ns at tt} 1760 -150 0 0 0.2 0.2 {}
+T {1u: trips at vtn, below
+the pair source voltage
+at vcm 0.05} 1380 420 0 1 0.2 0.2 {}
+T {1u: trips at vtn, below
+the pair source voltage
+at vcm 0.05} 1820 420 0 0 0.2 0.2 {}
+T {0.3u: same load on both
+latch nodes whatever the
+output state} 2370 -770 0 0 0.2 0.2 {}
+T {0.3u: same load on both
+latch nodes whatever the
+output state} 2370 -530 0 0 0.2 0.2 {}
+T {0.3u: same load on both
+latch nodes whatever the
+output state} 2370 120 0 0 0.2 0.2 {}
+T {0.3u: same load on both
+latch nodes whatever the
+output state} 2370 360 0 0 0.2 0.2 {}
+T {0.6u: two in series,
+rise close to the fall} 2770 -780 0 0 0.2 0.2 {}
+T {0.6u: two in series,
+rise close to the fall} 2750 -590 0 0 0.2 0.2 {}
+T {0.3u: drives one
+flip-flop D input and
+the other gate} 2660 -350 0 0 0.2 0.2 {}
+T {0.3u: drives one
+flip-flop D input and
+the other gate} 2940 -350 0 1 0.2 0.2 {}
+T {0.6u: two in series,
+rise close to the fall} 2770 100 0 0 0.2 0.2 {}
+T {0.6u: two in series,
+rise close to the fall} 2750 270 0 0 0.2 0.2 {}
+T {0.3u: drives one
+flip-flop D input and
+the other gate} 2690 460 0 1 0.2 0.2 {}
+T {0.3u: drives one
+flip-flop D input and
+the other gate} 2910 460 0 0 0.2 0.2 {}
+N 60 -680 190 -680 {lab=CLK}
+N 60 -520 900 -520 {lab=INN}
+N 60 -430 540 -430 {lab=INP}
+N 100 -800 250 -800 {lab=VDD}
+N 100 600 520 600 {lab=VSS}
+N 190 -740 190 -680 {lab=CLK}
+N 190 -740 210 -740 {lab=CLK}
+N 190 -680 190 -620 {lab=CLK}
+N 190 -620 210 -620 {lab=CLK}
+N 250 -800 250 -770 {lab=VDD}
+N 250 -800 310 -800 {lab=VDD}
+N 250 -740 310 -740 {lab=VDD}
+N 250 -710 250 -680 {lab=CLKB}
+N 250 -680 250 -650 {lab=CLKB}
+N 250 -680 660 -680 {lab=CLKB}
+N 250 -620 310 -620 {lab=VSS}
+N 250 -590 250 -570 {lab=VSS}
+N 250 -570 310 -570 {lab=VSS}
+N 310 -800 310 -740 {lab=VDD}
+N 310 -800 700 -800 {lab=VDD}
+N 310 -620 310 -570 {lab=VSS}
+N 430 -300 430 -250 {lab=VDD}
+N 430 -300 500 -300 {lab=VDD}
+N 430 -250 430 -200 {lab=VDD}
+N 430 -250 500 -250 {lab=VDD}
+N 430 -200 500 -200 {lab=VDD}
+N 500 -300 500 -280 {lab=VDD}
+N 500 -220 500 -200 {lab=VDD}
+N 520 450 520 600 {lab=VSS}
+N 520 450 580 450 {lab=VSS}
+N 520 600 580 600 {lab=VSS}
+N 540 -250 580 -250 {lab=DP}
+N 580 -480 580 -460 {lab=TAIL}
+N 580 -480 700 -480 {lab=TAIL}
+N 580 -430 640 -430 {lab=VDD}
+N 580 -400 580 -250 {lab=DP}
+N 580 -250 580 250 {lab=DP}
+N 580 250 580 420 {lab=DP}
+N 580 250 1490 250 {lab=DP}
+N 580 480 580 600 {lab=VSS}
+N 580 600 820 600 {lab=VSS}
+N 620 450 700 450 {lab=CLKB}
+N 700 -800 700 -710 {lab=VDD}
+N 700 -800 760 -800 {lab=VDD}
+N 700 -680 760 -680 {lab=VDD}
+N 700 -650 700 -480 {lab=TAIL}
+N 700 -480 820 -480 {lab=TAIL}
+N 700 450 700 500 {lab=CLKB}
+N 700 450 780 450 {lab=CLKB}
+N 760 -800 760 -680 {lab=VDD}
+N 760 -800 1230 -800 {lab=VDD}
+N 760 -430 820 -430 {lab=VDD}
+N 820 -480 820 -460 {lab=TAIL}
+N 820 -400 820 -250 {lab=DN}
+N 820 -250 820 100 {lab=DN}
+N 820 -250 860 -250 {lab=DN}
+N 820 100 820 420 {lab=DN}
+N 820 100 1710 100 {lab=DN}
+N 820 450 880 450 {lab=VSS}
+N 820 480 820 600 {lab=VSS}
+N 820 600 880 600 {lab=VSS}
+N 860 -430 900 -430 {lab=INN}
+N 880 450 880 600 {lab=VSS}
+N 880 600 1390 600 {lab=VSS}
+N 900 -520 900 -430 {lab=INN}
+N 900 -300 900 -280 {lab=VDD}
+N 900 -300 970 -300 {lab=VDD}
+N 900 -250 970 -250 {lab=VDD}
+N 900 -220 900 -200 {lab=VDD}
+N 900 -200 970 -200 {lab=VDD}
+N 970 -300 970 -250 {lab=VDD}
+N 970 -250 970 -200 {lab=VDD}
+N 1170 -680 1190 -680 {lab=CLK}
+N 1230 -800 1230 -710 {lab=VDD}
+N 1230 -800 1290 -800 {lab=VDD}
+N 1230 -680 1290 -680 {lab=VDD}
+N 1230 -650 1230 -620 {lab=SN_B}
+N 1230 -620 1450 -620 {lab=SN_B}
+N 1290 -800 1290 -680 {lab=VDD}
+N 1290 -800 1390 -800 {lab=VDD}
+N 1390 -800 1390 -680 {lab=VDD}
+N 1390 -800 1450 -800 {lab=VDD}
+N 1390 -680 1450 -680 {lab=VDD}
+N 1390 -200 1450 -200 {lab=VSS}
+N 1390 450 1390 600 {lab=VSS}
+N 1390 450 1450 450 {lab=VSS}
+N 1390 600 1450 600 {lab=VSS}
+N 1450 -800 1450 -710 {lab=VDD}
+N 1450 -800 1750 -800 {lab=VDD}
+N 1450 -650 1450 -620 {lab=SN_B}
+N 1450 -620 1450 -480 {lab=SN_B}
+N 1450 -480 1450 -230 {lab=SN_B}
+N 1450 -480 1710 -480 {lab=SN_B}
+N 1450 -170 1450 420 {lab=XN}
+N 1450 480 1450 600 {lab=VSS}
+N 1450 600 1750 600 {lab=VSS}
+N 1490 -680 1490 -400 {lab=SP_B}
+N 1490 -400 1490 -200 {lab=SP_B}
+N 1490 -400 1750 -400 {lab=SP_B}
+N 1490 250 1490 450 {lab=DP}
+N 1710 -680 1710 -480 {lab=SN_B}
+N 1710 -480 1710 -200 {lab=SN_B}
+N 1710 -480 2240 -480 {lab=SN_B}
+N 1710 100 1710 450 {lab=DN}
+N 1750 -800 1750 -710 {lab=VDD}
+N 1750 -800 1810 -800 {lab=VDD}
+N 1750 -680 1810 -680 {lab=VDD}
+N 1750 -650 1750 -620 {lab=SP_B}
+N 1750 -620 1750 -400 {lab=SP_B}
+N 1750 -620 1970 -620 {lab=SP_B}
+N 1750 -400 1750 -300 {lab=SP_B}
+N 1750 -300 1750 -230 {lab=SP_B}
+N 1750 -300 2140 -300 {lab=SP_B}
+N 1750 -200 1810 -200 {lab=VSS}
+N 1750 -170 1750 420 {lab=XP}
+N 1750 450 1810 450 {lab=VSS}
+N 1750 480 1750 600 {lab=VSS}
+N 1750 600 1810 600 {lab=VSS}
+N 1810 -800 1810 -680 {lab=VDD}
+N 1810 -800 1910 -800 {lab=VDD}
+N 1810 450 1810 600 {lab=VSS}
+N 1810 600 2300 600 {lab=VSS}
+N 1910 -800 1910 -680 {lab=VDD}
+N 1910 -800 1970 -800 {lab=VDD}
+N 1910 -680 1970 -680 {lab=VDD}
+N 1970 -800 1970 -710 {lab=VDD}
+N 1970 -800 2300 -800 {lab=VDD}
+N 1970 -650 1970 -620 {lab=SP_B}
+N 2010 -680 2030 -680 {lab=CLK}
+N 2140 -300 2140 230 {lab=SP_B}
+N 2140 230 2240 230 {lab=SP_B}
+N 2240 -700 2240 -560 {lab=SN_B}
+N 2240 -700 2260 -700 {lab=SN_B}
+N 2240 -560 2240 -480 {lab=SN_B}
+N 2240 -560 2260 -560 {lab=SN_B}
+N 2240 160 2240 230 {lab=SP_B}
+N 2240 160 2260 160 {lab=SP_B}
+N 2240 230 2240 300 {lab=SP_B}
+N 2240 300 2260 300 {lab=SP_B}
+N 2300 -800 2300 -730 {lab=VDD}
+N 2300 -800 2360 -800 {lab=VDD}
+N 2300 -700 2360 -700 {lab=VDD}
+N 2300 -670 2300 -630 {lab=SETN}
+N 2300 -630 2300 -590 {lab=SETN}
+N 2300 -630 2580 -630 {lab=SETN}
+N 2300 -560 2360 -560 {lab=VSS}
+N 2300 -530 2300 -380 {lab=VSS}
+N 2300 -380 2360 -380 {lab=VSS}
+N 2300 80 2300 130 {lab=VDD}
+N 2300 80 2360 80 {lab=VDD}
+N 2300 160 2360 160 {lab=VDD}
+N 2300 190 2300 230 {lab=SETP}
+N 2300 230 2300 270 {lab=SETP}
+N 2300 230 2580 230 {lab=SETP}
+N 2300 300 2360 300 {lab=VSS}
+N 2300 330 2300 600 {lab=VSS}
+N 2300 600 2360 600 {lab=VSS}
+N 2360 -800 2360 -700 {lab=VDD}
+N 2360 -800 2700 -800 {lab=VDD}
+N 2360 -560 2360 -380 {lab=VSS}
+N 2360 -380 2700 -380 {lab=VSS}
+N 2360 80 2360 160 {lab=VDD}
+N 2360 80 2700 80 {lab=VDD}
+N 2360 300 2360 600 {lab=VSS}
+N 2360 600 2700 600 {lab=VSS}
+N 2580 -720 2580 -630 {lab=SETN}
+N 2580 -720 2660 -720 {lab=SETN}
+N 2580 -630 2580 -470 {lab=SETN}
+N 2580 -470 2660 -470 {lab=SETN}
+N 2580 140 2580 230 {lab=SETP}
+N 2580 140 2660 140 {lab=SETP}
+N 2580 230 2580 410 {lab=SETP}
+N 2580 410 2660 410 {lab=SETP}
+N 2640 -600 2700 -600 {lab=VDD}
+N 2640 260 2700 260 {lab=VDD}
+N 2700 -800 2700 -750 {lab=VDD}
+N 2700 -800 2760 -800 {lab=VDD}
+N 2700 -720 2760 -720 {lab=VDD}
+N 2700 -690 2700 -630 {lab=ZP}
+N 2700 -570 2700 -530 {lab=OUTP}
+N 2700 -530 2700 -500 {lab=OUTP}
+N 2700 -530 2900 -530 {lab=OUTP}
+N 2700 -470 2800 -470 {lab=VSS}
+N 2700 -440 2700 -380 {lab=VSS}
+N 2700 -380 2800 -380 {lab=VSS}
+N 2700 80 2700 110 {lab=VDD}
+N 2700 80 2760 80 {lab=VDD}
+N 2700 140 2760 140 {lab=VDD}
+N 2700 170 2700 230 {lab=ZN}
+N 2700 290 2700 320 {lab=OUTN}
+N 2700 320 2700 380 {lab=OUTN}
+N 2700 320 2900 320 {lab=OUTN}
+N 2700 410 2800 410 {lab=VSS}
+N 2700 440 2700 600 {lab=VSS}
+N 2700 600 2800 600 {lab=VSS}
+N 2740 -600 2980 -600 {lab=OUTN}
+N 2740 260 3020 260 {lab=OUTP}
+N 2760 -800 2760 -720 {lab=VDD}
+N 2760 80 2760 140 {lab=VDD}
+N 2800 -470 2800 -380 {lab=VSS}
+N 2800 -470 2900 -470 {lab=VSS}
+N 2800 -380 2900 -380 {lab=VSS}
+N 2800 410 2800 600 {lab=VSS}
+N 2800 410 2900 410 {lab=VSS}
+N 2800 600 2900 600 {lab=VSS}
+N 2900 -530 2900 -500 {lab=OUTP}
+N 2900 -530 3020 -530 {lab=OUTP}
+N 2900 -440 2900 -380 {lab=VSS}
+N 2900 320 2900 380 {lab=OUTN}
+N 2900 320 2980 320 {lab=OUTN}
+N 2900 440 2900 600 {lab=VSS}
+N 2940 -470 2980 -470 {lab=OUTN}
+N 2940 410 3020 410 {lab=OUTP}
+N 2980 -600 2980 -470 {lab=OUTN}
+N 2980 -470 2980 320 {lab=OUTN}
+N 2980 320 3200 320 {lab=OUTN}
+N 3020 -530 3020 260 {lab=OUTP}
+N 3020 -530 3200 -530 {lab=OUTP}
+N 3020 260 3020 410 {lab=OUTP}
+C {ipin.sym} 60 -430 0 0 {name=p1 lab=INP}
+C {ipin.sym} 60 -520 0 0 {name=p2 lab=INN}
+C {ipin.sym} 60 -680 0 0 {name=p3 lab=CLK}
+C {opin.sym} 3200 -530 0 0 {name=p4 lab=OUTP}
+C {opin.sym} 3200 320 0 0 {name=p5 lab=OUTN}
+C {iopin.sym} 100 -800 2 0 {name=p6 lab=VDD}
+C {iopin.sym} 100 600 2 0 {name=p7 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 230 -740 0 0 {name=M1
 l=0.13u
 w=1u
 ng=1
@@ -19,12 +327,7 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 120 -130 0 1 {name=p8 lab=VDD}
-C {lab_pin.sym} 120 -70 0 1 {name=p9 lab=CLKB}
-C {lab_pin.sym} 80 -100 0 0 {name=p10 lab=CLK}
-C {lab_pin.sym} 120 -100 0 1 {name=p11 lab=VDD}
-T {1u: sharp CLKB into the tail gate} 60 -50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -100 0 0 {name=M2
+C {sg13g2_pr/sg13_lv_nmos.sym} 230 -620 0 0 {name=M2
 l=0.13u
 w=0.5u
 ng=1
@@ -32,12 +335,7 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1020 -130 0 1 {name=p12 lab=CLKB}
-C {lab_pin.sym} 1020 -70 0 1 {name=p13 lab=VSS}
-C {lab_pin.sym} 980 -100 0 0 {name=p14 lab=CLK}
-C {lab_pin.sym} 1020 -100 0 1 {name=p15 lab=VSS}
-T {0.5u: pulls CLKB low to start integration} 960 -50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1900 -100 0 0 {name=M3
+C {sg13g2_pr/sg13_lv_pmos.sym} 680 -680 0 0 {name=M3
 l=2u
 w=1u
 ng=1
@@ -45,12 +343,7 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1920 -130 0 1 {name=p16 lab=VDD}
-C {lab_pin.sym} 1920 -70 0 1 {name=p17 lab=TAIL}
-C {lab_pin.sym} 1880 -100 0 0 {name=p18 lab=CLKB}
-C {lab_pin.sym} 1920 -100 0 1 {name=p19 lab=VDD}
-T {1u/2u: about 4.4 uA a side at tt, deeper weak inversion and about 10 % less noise than 1u/1u} 1860 -50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2800 -100 0 0 {name=M4
+C {sg13g2_pr/sg13_lv_pmos.sym} 560 -430 0 0 {name=M4
 l=0.2u
 w=8u
 ng=4
@@ -58,12 +351,7 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 2820 -130 0 1 {name=p20 lab=TAIL}
-C {lab_pin.sym} 2820 -70 0 1 {name=p21 lab=DP}
-C {lab_pin.sym} 2780 -100 0 0 {name=p22 lab=INP}
-C {lab_pin.sym} 2820 -100 0 1 {name=p23 lab=VDD}
-T {8u/0.2u in 4 fingers: weak inversion (gm/id near 20), about 9 fF at each input} 2760 -50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 160 0 0 {name=M5
+C {sg13g2_pr/sg13_lv_pmos.sym} 840 -430 0 1 {name=M5
 l=0.2u
 w=8u
 ng=4
@@ -71,12 +359,7 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 120 130 0 1 {name=p24 lab=TAIL}
-C {lab_pin.sym} 120 190 0 1 {name=p25 lab=DN}
-C {lab_pin.sym} 80 160 0 0 {name=p26 lab=INN}
-C {lab_pin.sym} 120 160 0 1 {name=p27 lab=VDD}
-T {8u/0.2u in 4 fingers: weak inversion (gm/id near 20), about 9 fF at each input} 60 210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 160 0 0 {name=M6
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 450 0 1 {name=M6
 l=0.13u
 w=0.3u
 ng=1
@@ -84,12 +367,7 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1020 130 0 1 {name=p28 lab=DP}
-C {lab_pin.sym} 1020 190 0 1 {name=p29 lab=VSS}
-C {lab_pin.sym} 980 160 0 0 {name=p30 lab=CLKB}
-C {lab_pin.sym} 1020 160 0 1 {name=p31 lab=VSS}
-T {0.3u: clears Di within the reset half, adds little capacitance} 960 210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1900 160 0 0 {name=M7
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 450 0 0 {name=M7
 l=0.13u
 w=0.3u
 ng=1
@@ -97,12 +375,7 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1920 130 0 1 {name=p32 lab=DN}
-C {lab_pin.sym} 1920 190 0 1 {name=p33 lab=VSS}
-C {lab_pin.sym} 1880 160 0 0 {name=p34 lab=CLKB}
-C {lab_pin.sym} 1920 160 0 1 {name=p35 lab=VSS}
-T {0.3u: clears Di within the reset half, adds little capacitance} 1860 210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2800 160 0 0 {name=M8
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 -250 0 1 {name=M8
 l=1u
 w=3u
 ng=1
@@ -110,12 +383,7 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 2820 130 0 1 {name=p36 lab=VDD}
-C {lab_pin.sym} 2820 190 0 1 {name=p37 lab=VDD}
-C {lab_pin.sym} 2780 160 0 0 {name=p38 lab=DP}
-C {lab_pin.sym} 2820 160 0 1 {name=p39 lab=VDD}
-T {3u x 1u gate: about 45 fF on each Di node, sets the noise near 220 uV rms at tt} 2760 210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 420 0 0 {name=M9
+C {sg13g2_pr/sg13_lv_pmos.sym} 880 -250 0 0 {name=M9
 l=1u
 w=3u
 ng=1
@@ -123,12 +391,7 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 120 390 0 1 {name=p40 lab=VDD}
-C {lab_pin.sym} 120 450 0 1 {name=p41 lab=VDD}
-C {lab_pin.sym} 80 420 0 0 {name=p42 lab=DN}
-C {lab_pin.sym} 120 420 0 1 {name=p43 lab=VDD}
-T {3u x 1u gate: about 45 fF on each Di node, sets the noise near 220 uV rms at tt} 60 470 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 420 0 0 {name=M10
+C {sg13g2_pr/sg13_lv_nmos.sym} 1470 450 0 1 {name=M10
 l=0.13u
 w=1u
 ng=1
@@ -136,12 +399,7 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1020 390 0 1 {name=p44 lab=XN}
-C {lab_pin.sym} 1020 450 0 1 {name=p45 lab=VSS}
-C {lab_pin.sym} 980 420 0 0 {name=p46 lab=DP}
-C {lab_pin.sym} 1020 420 0 1 {name=p47 lab=VSS}
-T {1u: trips at vtn, below the pair source voltage at vcm 0.05} 960 470 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1900 420 0 0 {name=M11
+C {sg13g2_pr/sg13_lv_nmos.sym} 1730 450 0 0 {name=M11
 l=0.13u
 w=1u
 ng=1
@@ -149,12 +407,7 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1920 390 0 1 {name=p48 lab=XP}
-C {lab_pin.sym} 1920 450 0 1 {name=p49 lab=VSS}
-C {lab_pin.sym} 1880 420 0 0 {name=p50 lab=DN}
-C {lab_pin.sym} 1920 420 0 1 {name=p51 lab=VSS}
-T {1u: trips at vtn, below the pair source voltage at vcm 0.05} 1860 470 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2800 420 0 0 {name=M12
+C {sg13g2_pr/sg13_lv_pmos.sym} 1730 -680 0 0 {name=M12
 l=0.13u
 w=0.3u
 ng=1
@@ -162,12 +415,7 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 2820 390 0 1 {name=p52 lab=VDD}
-C {lab_pin.sym} 2820 450 0 1 {name=p53 lab=SP_B}
-C {lab_pin.sym} 2780 420 0 0 {name=p54 lab=SN_B}
-C {lab_pin.sym} 2820 420 0 1 {name=p55 lab=VDD}
-T {0.3u: restores the high side, light load} 2760 470 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 680 0 0 {name=M13
+C {sg13g2_pr/sg13_lv_pmos.sym} 1470 -680 0 1 {name=M13
 l=0.13u
 w=0.3u
 ng=1
@@ -175,12 +423,7 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 120 650 0 1 {name=p56 lab=VDD}
-C {lab_pin.sym} 120 710 0 1 {name=p57 lab=SN_B}
-C {lab_pin.sym} 80 680 0 0 {name=p58 lab=SP_B}
-C {lab_pin.sym} 120 680 0 1 {name=p59 lab=VDD}
-T {0.3u: restores the high side, light load} 60 730 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 680 0 0 {name=M14
+C {sg13g2_pr/sg13_lv_nmos.sym} 1730 -200 0 0 {name=M14
 l=0.13u
 w=0.5u
 ng=1
@@ -188,12 +431,7 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1020 650 0 1 {name=p60 lab=SP_B}
-C {lab_pin.sym} 1020 710 0 1 {name=p61 lab=XP}
-C {lab_pin.sym} 980 680 0 0 {name=p62 lab=SN_B}
-C {lab_pin.sym} 1020 680 0 1 {name=p63 lab=VSS}
-T {0.5u: regeneration under 1 ns at tt} 960 730 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1900 680 0 0 {name=M15
+C {sg13g2_pr/sg13_lv_nmos.sym} 1470 -200 0 1 {name=M15
 l=0.13u
 w=0.5u
 ng=1
@@ -201,12 +439,7 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1920 650 0 1 {name=p64 lab=SN_B}
-C {lab_pin.sym} 1920 710 0 1 {name=p65 lab=XN}
-C {lab_pin.sym} 1880 680 0 0 {name=p66 lab=SP_B}
-C {lab_pin.sym} 1920 680 0 1 {name=p67 lab=VSS}
-T {0.5u: regeneration under 1 ns at tt} 1860 730 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2800 680 0 0 {name=M16
+C {sg13g2_pr/sg13_lv_pmos.sym} 1990 -680 0 1 {name=M16
 l=0.13u
 w=0.3u
 ng=1
@@ -214,12 +447,7 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 2820 650 0 1 {name=p68 lab=VDD}
-C {lab_pin.sym} 2820 710 0 1 {name=p69 lab=SP_B}
-C {lab_pin.sym} 2780 680 0 0 {name=p70 lab=CLK}
-C {lab_pin.sym} 2820 680 0 1 {name=p71 lab=VDD}
-T {0.3u: precharge within the reset half, small for little clock feedthrough} 2760 730 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 940 0 0 {name=M17
+C {sg13g2_pr/sg13_lv_pmos.sym} 1210 -680 0 0 {name=M17
 l=0.13u
 w=0.3u
 ng=1
@@ -227,12 +455,7 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 120 910 0 1 {name=p72 lab=VDD}
-C {lab_pin.sym} 120 970 0 1 {name=p73 lab=SN_B}
-C {lab_pin.sym} 80 940 0 0 {name=p74 lab=CLK}
-C {lab_pin.sym} 120 940 0 1 {name=p75 lab=VDD}
-T {0.3u: precharge within the reset half, small for little clock feedthrough} 60 990 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 940 0 0 {name=M18
+C {sg13g2_pr/sg13_lv_pmos.sym} 2280 160 0 0 {name=M18
 l=0.13u
 w=0.3u
 ng=1
@@ -240,12 +463,7 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1020 910 0 1 {name=p76 lab=VDD}
-C {lab_pin.sym} 1020 970 0 1 {name=p77 lab=SETP}
-C {lab_pin.sym} 980 940 0 0 {name=p78 lab=SP_B}
-C {lab_pin.sym} 1020 940 0 1 {name=p79 lab=VDD}
-T {0.3u: same load on both latch nodes whatever the output state} 960 990 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1900 940 0 0 {name=M19
+C {sg13g2_pr/sg13_lv_nmos.sym} 2280 300 0 0 {name=M19
 l=0.13u
 w=0.3u
 ng=1
@@ -253,12 +471,7 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1920 910 0 1 {name=p80 lab=SETP}
-C {lab_pin.sym} 1920 970 0 1 {name=p81 lab=VSS}
-C {lab_pin.sym} 1880 940 0 0 {name=p82 lab=SP_B}
-C {lab_pin.sym} 1920 940 0 1 {name=p83 lab=VSS}
-T {0.3u: same load on both latch nodes whatever the output state} 1860 990 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2800 940 0 0 {name=M20
+C {sg13g2_pr/sg13_lv_pmos.sym} 2280 -700 0 0 {name=M20
 l=0.13u
 w=0.3u
 ng=1
@@ -266,12 +479,7 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 2820 910 0 1 {name=p84 lab=VDD}
-C {lab_pin.sym} 2820 970 0 1 {name=p85 lab=SETN}
-C {lab_pin.sym} 2780 940 0 0 {name=p86 lab=SN_B}
-C {lab_pin.sym} 2820 940 0 1 {name=p87 lab=VDD}
-T {0.3u: same load on both latch nodes whatever the output state} 2760 990 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 1200 0 0 {name=M21
+C {sg13g2_pr/sg13_lv_nmos.sym} 2280 -560 0 0 {name=M21
 l=0.13u
 w=0.3u
 ng=1
@@ -279,12 +487,7 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 120 1170 0 1 {name=p88 lab=SETN}
-C {lab_pin.sym} 120 1230 0 1 {name=p89 lab=VSS}
-C {lab_pin.sym} 80 1200 0 0 {name=p90 lab=SN_B}
-C {lab_pin.sym} 120 1200 0 1 {name=p91 lab=VSS}
-T {0.3u: same load on both latch nodes whatever the output state} 60 1250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 1200 0 0 {name=M22
+C {sg13g2_pr/sg13_lv_pmos.sym} 2680 -720 0 0 {name=M22
 l=0.13u
 w=0.6u
 ng=1
@@ -292,12 +495,7 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1020 1170 0 1 {name=p92 lab=VDD}
-C {lab_pin.sym} 1020 1230 0 1 {name=p93 lab=ZP}
-C {lab_pin.sym} 980 1200 0 0 {name=p94 lab=SETN}
-C {lab_pin.sym} 1020 1200 0 1 {name=p95 lab=VDD}
-T {0.6u: two in series, rise close to the fall} 960 1250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1900 1200 0 0 {name=M23
+C {sg13g2_pr/sg13_lv_pmos.sym} 2720 -600 0 1 {name=M23
 l=0.13u
 w=0.6u
 ng=1
@@ -305,12 +503,7 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1920 1170 0 1 {name=p96 lab=ZP}
-C {lab_pin.sym} 1920 1230 0 1 {name=p97 lab=OUTP}
-C {lab_pin.sym} 1880 1200 0 0 {name=p98 lab=OUTN}
-C {lab_pin.sym} 1920 1200 0 1 {name=p99 lab=VDD}
-T {0.6u: two in series, rise close to the fall} 1860 1250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2800 1200 0 0 {name=M24
+C {sg13g2_pr/sg13_lv_nmos.sym} 2680 -470 0 0 {name=M24
 l=0.13u
 w=0.3u
 ng=1
@@ -318,12 +511,7 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 2820 1170 0 1 {name=p100 lab=OUTP}
-C {lab_pin.sym} 2820 1230 0 1 {name=p101 lab=VSS}
-C {lab_pin.sym} 2780 1200 0 0 {name=p102 lab=SETN}
-C {lab_pin.sym} 2820 1200 0 1 {name=p103 lab=VSS}
-T {0.3u: drives one flip-flop D input and the other gate} 2760 1250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 1460 0 0 {name=M25
+C {sg13g2_pr/sg13_lv_nmos.sym} 2920 -470 0 1 {name=M25
 l=0.13u
 w=0.3u
 ng=1
@@ -331,12 +519,7 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 120 1430 0 1 {name=p104 lab=OUTP}
-C {lab_pin.sym} 120 1490 0 1 {name=p105 lab=VSS}
-C {lab_pin.sym} 80 1460 0 0 {name=p106 lab=OUTN}
-C {lab_pin.sym} 120 1460 0 1 {name=p107 lab=VSS}
-T {0.3u: drives one flip-flop D input and the other gate} 60 1510 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 1460 0 0 {name=M26
+C {sg13g2_pr/sg13_lv_pmos.sym} 2680 140 0 0 {name=M26
 l=0.13u
 w=0.6u
 ng=1
@@ -344,12 +527,7 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1020 1430 0 1 {name=p108 lab=VDD}
-C {lab_pin.sym} 1020 1490 0 1 {name=p109 lab=ZN}
-C {lab_pin.sym} 980 1460 0 0 {name=p110 lab=SETP}
-C {lab_pin.sym} 1020 1460 0 1 {name=p111 lab=VDD}
-T {0.6u: two in series, rise close to the fall} 960 1510 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1900 1460 0 0 {name=M27
+C {sg13g2_pr/sg13_lv_pmos.sym} 2720 260 0 1 {name=M27
 l=0.13u
 w=0.6u
 ng=1
@@ -357,12 +535,7 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1920 1430 0 1 {name=p112 lab=ZN}
-C {lab_pin.sym} 1920 1490 0 1 {name=p113 lab=OUTN}
-C {lab_pin.sym} 1880 1460 0 0 {name=p114 lab=OUTP}
-C {lab_pin.sym} 1920 1460 0 1 {name=p115 lab=VDD}
-T {0.6u: two in series, rise close to the fall} 1860 1510 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2800 1460 0 0 {name=M28
+C {sg13g2_pr/sg13_lv_nmos.sym} 2680 410 0 0 {name=M28
 l=0.13u
 w=0.3u
 ng=1
@@ -370,12 +543,7 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 2820 1430 0 1 {name=p116 lab=OUTN}
-C {lab_pin.sym} 2820 1490 0 1 {name=p117 lab=VSS}
-C {lab_pin.sym} 2780 1460 0 0 {name=p118 lab=SETP}
-C {lab_pin.sym} 2820 1460 0 1 {name=p119 lab=VSS}
-T {0.3u: drives one flip-flop D input and the other gate} 2760 1510 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 1720 0 0 {name=M29
+C {sg13g2_pr/sg13_lv_nmos.sym} 2920 410 0 1 {name=M29
 l=0.13u
 w=0.3u
 ng=1
@@ -383,8 +551,29 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 120 1690 0 1 {name=p120 lab=OUTN}
-C {lab_pin.sym} 120 1750 0 1 {name=p121 lab=VSS}
-C {lab_pin.sym} 80 1720 0 0 {name=p122 lab=OUTP}
-C {lab_pin.sym} 120 1720 0 1 {name=p123 lab=VSS}
-T {0.3u: drives one flip-flop D input and the other gate} 60 1770 0 0 0.2 0.2 {}
+C {lab_pin.sym} 250 -570 0 0 {name=p8 lab=VSS}
+C {lab_wire.sym} 420 -680 0 0 {name=p9 lab=CLKB}
+C {lab_wire.sym} 660 -480 0 0 {name=p10 lab=TAIL}
+C {lab_pin.sym} 640 -430 0 1 {name=p11 lab=VDD}
+C {lab_pin.sym} 760 -430 0 0 {name=p12 lab=VDD}
+C {lab_pin.sym} 430 -300 0 0 {name=p13 lab=VDD}
+C {lab_pin.sym} 970 -300 0 1 {name=p14 lab=VDD}
+C {lab_wire.sym} 580 -100 0 0 {name=p15 lab=DP}
+C {lab_wire.sym} 820 -100 0 0 {name=p16 lab=DN}
+C {lab_pin.sym} 700 500 0 0 {name=p17 lab=CLKB}
+C {lab_pin.sym} 1170 -680 0 0 {name=p18 lab=CLK}
+C {lab_pin.sym} 2030 -680 0 1 {name=p19 lab=CLK}
+C {lab_pin.sym} 1390 -200 0 0 {name=p20 lab=VSS}
+C {lab_pin.sym} 1810 -200 0 1 {name=p21 lab=VSS}
+C {lab_wire.sym} 1550 -480 0 0 {name=p22 lab=SN_B}
+C {lab_wire.sym} 1690 -400 0 0 {name=p23 lab=SP_B}
+C {lab_wire.sym} 1450 0 0 0 {name=p24 lab=XN}
+C {lab_wire.sym} 1750 0 0 0 {name=p25 lab=XP}
+C {lab_wire.sym} 2700 -660 0 0 {name=p26 lab=ZP}
+C {lab_pin.sym} 2640 -600 0 0 {name=p27 lab=VDD}
+C {lab_pin.sym} 2300 -380 0 0 {name=p28 lab=VSS}
+C {lab_wire.sym} 2700 200 0 0 {name=p29 lab=ZN}
+C {lab_pin.sym} 2640 260 0 0 {name=p30 lab=VDD}
+C {lab_pin.sym} 2300 80 0 0 {name=p31 lab=VDD}
+C {lab_wire.sym} 2400 -630 0 0 {name=p32 lab=SETN}
+C {lab_wire.sym} 2400 230 0 0 {name=p33 lab=SETP}

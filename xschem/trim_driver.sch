@@ -4,12 +4,54 @@ K {}
 V {}
 S {}
 E {}
-T {pull-ups from VREF, n-wells at VREF so VREF before VDD biases no junction} 60 -170 0 0 0.2 0.2 {}
-T {0.3u: drives at most 8 trim units (17 fF), far inside the 150 ns window} 60 -150 0 0 0.2 0.2 {}
-T {0.3u: series pair, each as wide as the plate driver's pull-down} 60 130 0 0 0.2 0.2 {}
-N 0 -60 120 -60 {lab=OUT}
-N 0 -60 0 60 {lab=OUT}
-C {sg13g2_pr/sg13_lv_pmos.sym} -20 -90 0 0 {name=M1
+T {pull-ups from VREF, n-wells at
+VREF so VREF before VDD biases no
+junction} 280 -200 0 0 0.2 0.2 {}
+T {0.3u: drives at most 8 trim units
+(17 fF), far inside the 150 ns
+window} 280 -160 0 0 0.2 0.2 {}
+T {0.3u: series pair, each as wide as
+the plate driver's pull-down} 80 40 0 0 0.2 0.2 {}
+N -240 -220 0 -220 {lab=VREF}
+N -240 -130 -80 -130 {lab=A}
+N -240 120 -160 120 {lab=B}
+N -240 220 0 220 {lab=VSS}
+N -160 -190 -160 120 {lab=B}
+N -160 -190 120 -190 {lab=B}
+N -160 120 -40 120 {lab=B}
+N -80 -130 -80 0 {lab=A}
+N -80 -130 -40 -130 {lab=A}
+N -80 0 -40 0 {lab=A}
+N 0 -220 0 -170 {lab=VREF}
+N 0 -220 200 -220 {lab=VREF}
+N 0 -170 0 -160 {lab=VREF}
+N 0 -170 60 -170 {lab=VREF}
+N 0 -130 60 -130 {lab=VREF}
+N 0 -100 0 -60 {lab=OUT}
+N 0 -60 0 -30 {lab=OUT}
+N 0 -60 200 -60 {lab=OUT}
+N 0 0 60 0 {lab=VSS}
+N 0 30 0 90 {lab=MID}
+N 0 120 60 120 {lab=VSS}
+N 0 150 0 220 {lab=VSS}
+N 0 220 60 220 {lab=VSS}
+N 60 -170 60 -130 {lab=VREF}
+N 60 0 60 120 {lab=VSS}
+N 60 120 60 220 {lab=VSS}
+N 120 -190 120 -130 {lab=B}
+N 120 -130 160 -130 {lab=B}
+N 200 -220 200 -160 {lab=VREF}
+N 200 -220 260 -220 {lab=VREF}
+N 200 -130 260 -130 {lab=VREF}
+N 200 -100 200 -60 {lab=OUT}
+N 200 -60 400 -60 {lab=OUT}
+N 260 -220 260 -130 {lab=VREF}
+C {ipin.sym} -240 -130 0 0 {name=p1 lab=A}
+C {ipin.sym} -240 120 0 0 {name=p2 lab=B}
+C {iopin.sym} 400 -60 0 0 {name=p3 lab=OUT}
+C {iopin.sym} -240 -220 2 0 {name=p4 lab=VREF}
+C {iopin.sym} -240 220 2 0 {name=p5 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} -20 -130 0 0 {name=M1
 l=0.13u
 w=0.3u
 ng=1
@@ -17,7 +59,7 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 -90 0 0 {name=M2
+C {sg13g2_pr/sg13_lv_pmos.sym} 180 -130 0 0 {name=M2
 l=0.13u
 w=0.3u
 ng=1
@@ -25,7 +67,7 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {sg13g2_pr/sg13_lv_nmos.sym} -20 90 0 0 {name=M3
+C {sg13g2_pr/sg13_lv_nmos.sym} -20 0 0 0 {name=M3
 l=0.13u
 w=0.3u
 ng=1
@@ -33,7 +75,7 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {sg13g2_pr/sg13_lv_nmos.sym} -20 170 0 0 {name=M4
+C {sg13g2_pr/sg13_lv_nmos.sym} -20 120 0 0 {name=M4
 l=0.13u
 w=0.3u
 ng=1
@@ -41,22 +83,4 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 0 -120 0 0 {name=p1 lab=VREF}
-C {lab_pin.sym} 0 -90 0 1 {name=p2 lab=VREF}
-C {lab_pin.sym} -40 -90 0 0 {name=p3 lab=A}
-C {lab_pin.sym} 120 -120 0 0 {name=p4 lab=VREF}
-C {lab_pin.sym} 120 -90 0 1 {name=p5 lab=VREF}
-C {lab_pin.sym} 80 -90 0 0 {name=p6 lab=B}
-C {lab_pin.sym} -40 90 0 0 {name=p7 lab=A}
-C {lab_pin.sym} 0 90 0 1 {name=p8 lab=VSS}
-C {lab_pin.sym} 0 120 0 1 {name=p9 lab=MID}
-C {lab_pin.sym} 0 140 0 1 {name=p10 lab=MID}
-C {lab_pin.sym} -40 170 0 0 {name=p11 lab=B}
-C {lab_pin.sym} 0 170 0 1 {name=p12 lab=VSS}
-C {lab_pin.sym} 0 200 0 0 {name=p13 lab=VSS}
-C {lab_pin.sym} 0 0 0 1 {name=p19 lab=OUT}
-C {ipin.sym} -200 -220 0 0 {name=p14 lab=A}
-C {ipin.sym} -200 -190 0 0 {name=p15 lab=B}
-C {iopin.sym} -200 -160 0 0 {name=p16 lab=OUT}
-C {iopin.sym} -200 -130 0 0 {name=p17 lab=VREF}
-C {iopin.sym} -200 -100 0 0 {name=p18 lab=VSS}
+C {lab_wire.sym} 0 60 0 0 {name=p6 lab=MID}
