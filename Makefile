@@ -7,7 +7,7 @@ CELLS := sample_switch comparator plate_driver trim_driver trim_reset
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all netlists synth layout test pytest logic flow model-samples signoff convert-tt convert-smoke convert-standin standin-all repro-nan crossings comparator-offset decision-curve trim-demo plots clean
+.PHONY: all netlists synth layout test pytest logic flow model-samples signoff convert-tt convert-random trim-ramp power-split convert-smoke convert-standin standin-all repro-nan crossings comparator-offset decision-curve trim-demo plots clean
 
 all: netlists synth layout
 
@@ -20,13 +20,14 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym
 	@grep -q '^\.subckt $*' $@ || { echo "no subcircuit $* in $@"; rm -f $@; exit 1; }
 	@! grep -q 'IS MISSING' $@ || { grep 'IS MISSING' $@; rm -f $@; exit 1; }
 
-layout: build/layout/cdac_half.gds build/layout/cdac_xtalk.gds
+LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
 
-build/layout/cdac_half.gds: layout/cdac_half.tcl
-	$(MAGIC) layout/cdac_half.tcl </dev/null
+layout: $(LAYOUTS)
 
-build/layout/cdac_xtalk.gds: layout/cdac_xtalk.tcl layout/cdac_half.tcl
-	$(MAGIC) layout/cdac_xtalk.tcl </dev/null
+build/layout/%.gds: layout/%.tcl
+	$(MAGIC) $< </dev/null
+
+build/layout/cdac_xtalk.gds: layout/cdac_half.tcl
 
 # the extracted array for the stand-in, as signoff extracts it
 build/extracted/cdac_half.spice: build/layout/cdac_half.gds spice/cdac_half.spice
@@ -68,9 +69,23 @@ flow:
 model-samples: all
 	signoff sim signoff/comet_sar.toml model --corner $(CORNER) --samples 5
 
-# one whole conversion at tt, printing its codes
+# the whole converter at tt, nominal devices, with the transient's progress once a minute
+CONVERT_LOG := build/signoff/comet_sar.sim.convert/spec/convert/tt/convert.log
+
 convert-tt: all
-	signoff sim signoff/comet_sar.toml convert --corner tt
+	python3 benches/progress.py --log $(CONVERT_LOG) --stop-us 39.77 -- \
+	  signoff sim signoff/comet_sar.toml convert --corner tt --samples 0
+
+# the whole converter at ff_hot on eight inputs drawn from a fixed seed
+convert-random: all
+	python3 benches/progress.py --log build/signoff/comet_sar.sim.convert_random/spec/convert_random/ff_hot/convert.log \
+	  --stop-us 39.77 -- signoff sim signoff/comet_sar.toml convert_random --corner ff_hot --samples 0 \
+	  --out build/signoff/comet_sar.sim.convert_random
+
+# the model bench at tt with its five samples, trim captures at the tester's
+# recommended 8 conversions per step in place of CI's 2
+trim-ramp: all
+	COMET_SAR_TRIM_REPEATS=8 signoff sim signoff/comet_sar.toml model --corner tt --samples 5 --out build/trim_ramp
 
 # stand-in runs: gate-to-channel current off inside the standard cells only
 CORNER ?= tt
@@ -111,6 +126,10 @@ decision-curve: all
 	  signoff sim signoff/comet_sar.toml compare --corner $$corner --at vcm=0.05,0.15,0.25,0.375,0.5 \
 	    --out build/decision/$$corner || exit 1; \
 	done
+
+# idle power of each supply with the clock stopped, at the three corners
+power-split: all
+	signoff sim signoff/comet_sar.toml power_split --corner tt,ss_cold,ff_hot --out build/power_split
 
 # the datasheet's curves, from the last whole signoff run and make decision-curve
 plots: all
