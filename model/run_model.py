@@ -32,6 +32,10 @@ SINE_CYCLES = 67
 SINE_BACKOFF = 0.97
 SOURCES = ["model/comet_sar_model.sv", "model/model_tb.sv"]
 
+# conversions per ramp step of the trim search's captures; the tester's
+# recommended ramp takes 8, CI takes 2 to save time (make trim-ramp runs 8)
+TRIM_REPEATS = 2
+
 
 class ModelError(RuntimeError):
     """The model could not be built or run, with the reason."""
@@ -62,15 +66,44 @@ class Model:
             return handle.read().splitlines()
 
 
-def trim_words(lines):
-    words = {}
-    for line in lines:
-        fields = line.split()
-        if len(fields) == 2 and fields[0] in ("trim_p", "trim_n"):
-            words[fields[0]] = int(fields[1], 16)
-    if sorted(words) != ["trim_n", "trim_p"]:
-        raise ModelError("the trim search printed no trim words")
-    return words["trim_p"], words["trim_n"]
+def trim_repeats():
+    text = os.environ.get("COMET_SAR_TRIM_REPEATS", str(TRIM_REPEATS))
+    if not text.isdigit() or int(text) < 1:
+        raise ModelError(f"COMET_SAR_TRIM_REPEATS {text!r} is not a count of conversions")
+    return int(text)
+
+
+def trim_search(folder, params, die, seed, repeats):
+    """Trim words that the tester's search chooses on the model of the die, and its refusal if any.
+
+    The model converts each capture with noise, as capture.py does for `make
+    trim-demo`. A die that the search refuses keeps the codes of its last
+    capture, so that the linearity at those codes is still judged.
+    """
+    captures = os.path.join(folder, "trim")
+    os.makedirs(captures, exist_ok=True)
+    template = (f"{sys.executable} {os.path.join(ROOT, 'model', 'capture.py')} --params {params} --die {die}"
+                f" --repeats {repeats} --seed {seed} --trim-p {{trim_p}} --trim-n {{trim_n}} --capture {{capture}}")
+    device = trim.command_device(template, die, captures)
+    taken = []
+
+    def model_die(trim_p, trim_n):
+        try:
+            capture = device(trim_p, trim_n)
+        except trim.TrimError as error:
+            raise ModelError(f"the model could not take a capture: {error}") from None
+        taken.append(capture)
+        return capture
+
+    lines = []
+    try:
+        result = trim.search(model_die, die, log=lines.append)
+    except trim.TrimError as refusal:
+        if not taken:
+            raise ModelError(f"the trim search took no capture: {refusal}") from None
+        last = taken[-1]
+        return (trim.trim_word(last.trim_p), trim.trim_word(last.trim_n)), lines, str(refusal), len(taken)
+    return (trim.trim_word(result.trim_p), trim.trim_word(result.trim_n)), lines, None, len(taken)
 
 
 def ramp(model, name, params, words, steps_per_lsb):
@@ -89,12 +122,8 @@ def ramp(model, name, params, words, steps_per_lsb):
 def linearity_of(inputs, codes):
     """Largest DNL and INL over the measured codes, INL from the edges' best-fit line."""
     levels = linearity.transition_levels(inputs, codes)
-    dnl = linearity.dnl(levels)
-    measured = np.flatnonzero(np.isfinite(levels))
-    offset, slope = linearity.line_fit(measured.astype(float), levels[measured])
-    inl = (levels[measured] - (offset + slope * measured)) / slope
-    _, worst_dnl = linearity.worst(dnl)
-    _, worst_inl = linearity.worst(inl)
+    _, worst_dnl = linearity.worst(linearity.dnl(levels))
+    _, worst_inl = linearity.worst(linearity.edge_inl(levels))
     return abs(worst_dnl), abs(worst_inl), levels, linearity.missing_codes(codes)
 
 
@@ -136,10 +165,11 @@ def main(argv):
                                for half in front_end.HALVES))
 
         model = Model(os.path.join(folder, "model"))
-        search = model.run("search", trim_params, ["+mode=search"], seed)
-        words = trim_words(search)
-        for line in search:
-            print(f"# search: {line}")
+        die = f"model_{corner['corner']}_{seed}"
+        repeats = trim_repeats()
+        words, search_log, refusal, captures = trim_search(folder, trim_params, die, seed or 1, repeats)
+        for line in search_log:
+            print(f"# trim search: {line}")
 
         inputs, codes = ramp(model, "ramp_untrimmed", front.path, (0x8888, 0x8888), UNTRIMMED_STEPS_PER_LSB)
         dnl_untrimmed, inl_untrimmed, _, missing_untrimmed = linearity_of(inputs, codes)
@@ -168,7 +198,12 @@ def main(argv):
         print(f"model: {error}", file=sys.stderr)
         return 1
 
-    print(f"# trim words found at 1.2 V and 27 C: TRIM_P 0x{words[0]:04x}, TRIM_N 0x{words[1]:04x}")
+    if refusal:
+        print(f"# trim search refused the die after {captures} captures: {refusal}")
+        print(f"# dnl_trimmed is given at the codes of its last capture: TRIM_P 0x{words[0]:04x}, TRIM_N 0x{words[1]:04x}")
+    else:
+        print(f"# trim search at 1.2 V and 27 C chose TRIM_P 0x{words[0]:04x}, TRIM_N 0x{words[1]:04x} in {captures} "
+              f"captures of {repeats} conversions per step")
     print(f"# missing codes: untrimmed {missing_untrimmed or 'none'}, trimmed {missing_trimmed or 'none'}")
     print(f"# sine at {amplitude:.4f} V ({20 * math.log10(SINE_BACKOFF):.2f} dB below the {full_scale:.4f} V "
           f"full scale), SINAD {sinad:.2f} dB, with kT/C and comparator noise from .noise (estimates)")

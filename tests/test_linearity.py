@@ -256,6 +256,39 @@ def test_no_missing_code_on_an_ideal_ramp():
     assert linearity.missing_codes(codes) == []
 
 
+# INL from the code edges
+
+@pytest.mark.parametrize("bow", [0.3, -0.45])
+def test_edge_inl_of_a_bow(bow):
+    # a parabola of height bow over the codes keeps 2/3 of it at the ends once the line is removed
+    codes = np.arange(CODES, dtype=float)
+    levels = (codes - 512 + bow * ((codes - 512) / 511) ** 2) * LSB_V
+    levels[0] = np.nan
+    result = linearity.edge_inl(levels)
+    assert np.isnan(result[0])
+    worst_code, worst_value = linearity.worst(result)
+    assert worst_code in (1, 1023)
+    assert worst_value == pytest.approx(2 * bow / 3, abs=0.01)
+    assert result[512] == pytest.approx(-bow / 3, abs=0.01)
+
+
+def test_edge_inl_of_an_ideal_ramp_holds_no_quantization():
+    inputs = np.arange(-0.95, 0.95, LSB_V / 8)
+    codes = sar_codes(inputs[:, np.newaxis] / LSB_V, NOMINAL_WEIGHTS, NOMINAL_WEIGHTS)
+    levels = linearity.transition_levels(inputs, codes)
+    assert linearity.worst(linearity.edge_inl(levels))[1] == pytest.approx(0, abs=0.07)
+    usable = linearity.unclipped(codes)
+    averaged, _ = linearity.inl(inputs[usable], linearity.average_codes(codes)[usable])
+    assert abs(linearity.worst(averaged)[1]) == pytest.approx(0.5, abs=0.1)
+
+
+def test_edge_inl_needs_rising_edges():
+    levels = np.full(CODES, np.nan)
+    levels[10:20] = -np.arange(10) * LSB_V
+    with pytest.raises(LinearityError, match="do not rise"):
+        linearity.edge_inl(levels)
+
+
 # weight fit
 
 def test_weight_fit_recovers_known_errors():

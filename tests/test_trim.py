@@ -205,6 +205,18 @@ def test_offset_and_gain_of_an_even_die(tmp_path):
     assert abs(analysis.dnl_worst) < 0.3
 
 
+def test_noiseless_ideal_die_shows_quantization_in_averaged_inl_only(tmp_path):
+    die = SyntheticDie(str(tmp_path), [0.0] * 8, seed=7, noise=0.0, offset=0.0)
+    die.untrimmed[:] = 0
+    analysis = trim.analyse(die([8] * 4, [8] * 4))
+    assert abs(analysis.inl_worst) == pytest.approx(0.5, abs=0.06)
+    assert abs(analysis.inl_edges_worst) < 0.1
+    result = run_trim("analyse", die.path or os.path.join(str(tmp_path), f"{die.name}_1.cap"))
+    assert result.returncode == 0, result.stderr
+    lines = {line.split()[0]: line for line in result.stdout.splitlines()}
+    assert "averaged code" in lines["inl"] and "code edges" in lines["edge"]
+
+
 def test_missing_code_is_reported(tmp_path):
     # N C7 more than one LSB short, beyond the trim, so codes 255 and 767 are missing
     die = SyntheticDie(str(tmp_path), [0, 0, 0, 0, 0, -1.2, 0, 0], seed=5)

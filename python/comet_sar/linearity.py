@@ -151,6 +151,22 @@ def dnl(levels):
     return result
 
 
+def edge_inl(levels):
+    """Each measured code edge less the best-fit line through the edges, in LSB.
+
+    Unlike the averaged-code INL this holds no quantization: an ideal
+    converter reads zero.
+    """
+    first, last = measured_edges(levels)
+    codes = np.arange(first, last + 1)
+    offset, slope = line_fit(codes.astype(float), np.asarray(levels, dtype=float)[codes])
+    if not slope > 0:
+        raise LinearityError("code edges do not rise with the code")
+    result = np.full(CODES, np.nan)
+    result[codes] = (np.asarray(levels, dtype=float)[codes] - (offset + slope * codes)) / slope
+    return result
+
+
 def missing_codes(codes_per_step):
     """Codes inside the measured range that no conversion gave."""
     codes = check_codes(codes_per_step)

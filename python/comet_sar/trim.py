@@ -233,6 +233,9 @@ class Analysis:
     inl: np.ndarray
     inl_input: float
     inl_worst: float
+    inl_edges: np.ndarray
+    inl_edges_code: int
+    inl_edges_worst: float
     missing: list
     offset_lsb: float
     offset_mv: float
@@ -260,6 +263,8 @@ def analyse(capture):
         inl = np.full(capture.count, np.nan)
         inl[usable] = residual
         inl_step, inl_worst = linearity.worst(inl)
+        inl_edges = linearity.edge_inl(levels)
+        inl_edges_code, inl_edges_worst = linearity.worst(inl_edges)
 
         weights = linearity.fit_weights(levels)
     except LinearityError as error:
@@ -268,6 +273,7 @@ def analyse(capture):
     # offset is where the fit crosses the edge into 512, which lies at zero input when ideal
     offset_lsb = CODES // 2 - 0.5 - intercept
     return Analysis(first, last, dnl, dnl_code, dnl_worst, inl, float(capture.inputs[inl_step]), inl_worst,
+                    inl_edges, inl_edges_code, inl_edges_worst,
                     linearity.missing_codes(capture.codes), offset_lsb, 1e3 * offset_lsb / slope,
                     slope * 2.0 / CODES, slope, weights)
 
@@ -288,7 +294,10 @@ def report(capture, analysis):
         f" {capture.repeats} repeats",
         f"edges    {analysis.first} to {analysis.last} measured",
         f"dnl      {abs(analysis.dnl_worst):.3f} LSB ({analysis.dnl_worst:+.3f} at code {analysis.dnl_code})",
-        f"inl      {abs(analysis.inl_worst):.3f} LSB ({analysis.inl_worst:+.3f} at {analysis.inl_input:+.4f} V)",
+        f"inl      {abs(analysis.inl_worst):.3f} LSB ({analysis.inl_worst:+.3f} at {analysis.inl_input:+.4f} V),"
+        " averaged code less the fitted line",
+        f"edge inl {abs(analysis.inl_edges_worst):.3f} LSB ({analysis.inl_edges_worst:+.3f} at code"
+        f" {analysis.inl_edges_code}), code edges less their fitted line",
         f"missing  {missing}",
         f"offset   {analysis.offset_lsb:+.3f} LSB ({analysis.offset_mv:+.3f} mV at the input)",
         f"gain     {analysis.gain:.4f} ({analysis.slope:.2f} codes/V)",
@@ -465,8 +474,10 @@ def result_lines(result):
             f"captures {len(result.captures)}",
             f"dnl_lsb {abs(final.dnl_worst):.3f}",
             f"inl_lsb {abs(final.inl_worst):.3f}",
+            f"inl_edges_lsb {abs(final.inl_edges_worst):.3f}",
             f"dnl_untrimmed_lsb {abs(untrimmed.dnl_worst):.3f}",
             f"inl_untrimmed_lsb {abs(untrimmed.inl_worst):.3f}",
+            f"inl_edges_untrimmed_lsb {abs(untrimmed.inl_edges_worst):.3f}",
             "missing " + (" ".join(map(str, final.missing)) if final.missing else "none"),
             "error_p_lsb " + " ".join(f"{value:+.3f}" for value in result.errors[-1][:4]),
             "error_n_lsb " + " ".join(f"{value:+.3f}" for value in result.errors[-1][4:])]
