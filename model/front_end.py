@@ -26,6 +26,8 @@ STEP_CODES = (0, 15)
 SETTLE_NS = 160.0
 SAMPLE_LEVELS = [0.1 * index for index in range(11)]
 CHARGE_GRID = [0.05 * index for index in range(22)]
+SWEEP_START = -0.1
+SWEEP_NS = 500.0
 OFFSET_COMMON_MODES = (0.05, 0.15, 0.25, 0.375, 0.5)
 STEP_LEVEL = 0.6
 HALVES = ("p", "n")
@@ -69,16 +71,24 @@ def build_stimulus(weights_only=False):
     for name in names:
         stimulus.points[name] = [(0.0, 0.0)]
 
-    # charge sweep: sampled at 0 V, then ramped with the sample switches off
+    # charge sweep: sampled below the grid, ramped up and back down with the
+    # sample switches off
     # Tracking and the bench switch start on, so that no node floats at the
-    # operating point.
+    # operating point. The ramps turn 0.1 V beyond both ends of the grid,
+    # so that the charge the integration misses at each corner is a constant
+    # of its ramp. Leakage through the off switch adds the same current on
+    # both ramps while the plate's own current changes sign, so the mean of
+    # the two ramps' charge holds the capacitance alone.
     stimulus.points["track_src"] = [(0.0, 1.0)]
     stimulus.points["sweep_ctl"] = [(0.0, 1.0)]
-    stimulus.track(0.0, 0.0, length=200.0)
-    stimulus.set("sweep_src", 220.0, CHARGE_GRID[-1] + 0.02, edge=500.0)
-    stimulus.set("sweep_ctl", 760.0, 0.0, edge=0.1)
-    stimulus.reads["sweep"] = (210.0, 740.0)
-    time = 780.0
+    stimulus.points["sweep_src"] = [(0.0, SWEEP_START)]
+    stimulus.points["vin_src"] = [(0.0, SWEEP_START)]
+    stimulus.track(0.0, SWEEP_START, length=200.0)
+    stimulus.set("sweep_src", 220.0, CHARGE_GRID[-1] - SWEEP_START, edge=SWEEP_NS)
+    stimulus.set("sweep_src", 240.0 + SWEEP_NS, SWEEP_START, edge=SWEEP_NS)
+    stimulus.set("sweep_ctl", 260.0 + 2 * SWEEP_NS, 0.0, edge=0.1)
+    stimulus.reads["sweep"] = ((210.0, 230.0 + SWEEP_NS), (230.0 + SWEEP_NS, 250.0 + 2 * SWEEP_NS))
+    time = 280.0 + 2 * SWEEP_NS
 
     # sampled level against the input
     if not weights_only:
@@ -129,8 +139,8 @@ def interpolate(xs, ys, x):
     return y0 + (y1 - y0) * (x - x0) / (x1 - x0)
 
 
-def charge_table(times, top, current, window):
-    """Charge into the top plate against its voltage, from the ramp's current."""
+def ramp_charge(times, top, current, window, rising):
+    """Charge into the top plate on one ramp, interpolated on the grid."""
     start, stop = (edge * NS for edge in window)
     volts, charge = [], []
     total = 0.0
@@ -138,15 +148,18 @@ def charge_table(times, top, current, window):
         if times[index] < start or times[index] > stop:
             continue
         total += 0.5 * (current[index] + current[index - 1]) * (times[index] - times[index - 1])
-        volts.append(top[index])
+        volts.append(top[index] if rising else -top[index])
         charge.append(total)
     if not volts:
         raise SpiceError("the charge sweep holds no points")
     for low, high in zip(volts, volts[1:]):
         if high < low - 1e-4:
-            raise SpiceError("the top plate does not rise monotonically during the charge sweep")
-    if volts[0] > CHARGE_GRID[0] + 0.01 or volts[-1] < CHARGE_GRID[-1]:
-        raise SpiceError(f"the charge sweep spans {volts[0]:.3f} to {volts[-1]:.3f} V, "
+            raise SpiceError(f"the top plate does not {'rise' if rising else 'fall'} monotonically "
+                             "during the charge sweep")
+    plate = volts if rising else [-volt for volt in volts]
+    low, high = min(plate), max(plate)
+    if low > CHARGE_GRID[0] + 0.01 or high < CHARGE_GRID[-1]:
+        raise SpiceError(f"the charge sweep spans {low:.3f} to {high:.3f} V, "
                          f"not {CHARGE_GRID[0]} to {CHARGE_GRID[-1]} V")
     # ngspice may repeat a voltage on flat steps; keep the last point of each
     keep_v, keep_q = [], []
@@ -156,8 +169,16 @@ def charge_table(times, top, current, window):
             continue
         keep_v.append(volt)
         keep_q.append(value)
-    base = interpolate(keep_v, keep_q, CHARGE_GRID[0])
-    return [interpolate(keep_v, keep_q, volt) - base for volt in CHARGE_GRID]
+    sign = 1 if rising else -1
+    return [interpolate(keep_v, keep_q, sign * volt) for volt in CHARGE_GRID]
+
+
+def charge_table(times, top, current, windows):
+    """Charge of the top plate against its voltage, the mean of the up and down ramps."""
+    up = ramp_charge(times, top, current, windows[0], rising=True)
+    down = ramp_charge(times, top, current, windows[1], rising=False)
+    charge = [0.5 * (rise + fall) for rise, fall in zip(up, down)]
+    return [value - charge[0] for value in charge]
 
 
 def at(times, values, time_ns):
