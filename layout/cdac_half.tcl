@@ -425,6 +425,30 @@ if {[info exists as_subcell]} return
 select top cell
 file mkdir build/layout
 cd build/layout
+
+# unit centres and nets for the layout plot
+set out [open cdac_half_units.txt w]
+dict for {place net} $taken {
+    puts $out [format "%.3f %.3f %s" [col_x [lindex $place 1]] [row_yc [lindex $place 0]] $net]
+}
+for {set k 0} {$k < 4} {incr k} {
+    for {set j 0} {$j < $island_rows} {incr j} {
+        foreach role [lindex $island_map $j] c {0 1} {
+            if {$role eq "XV"} continue
+            set net TB[expr {15 - 4 * $k - [lsearch $island_roles $role]}]
+            puts $out [format "%.3f %.3f %s" [isl_x $k $c] [isl_yc $j] $net]
+        }
+    }
+}
+for {set r -1} {$r <= $rows} {incr r} {
+    foreach x [list $xl $xr] { puts $out [format "%.3f %.3f VSS" $x [row_yc $r]] }
+}
+for {set c 0} {$c < $cols} {incr c} {
+    puts $out [format "%.3f %.3f VSS" [col_x $c] $yb]
+    if {abs($c - $spine) > 1} { puts $out [format "%.3f %.3f VSS" [col_x $c] $yt] }
+}
+close $out
+
 save cdac_half
 gds write cdac_half
 cd ../..
