@@ -135,6 +135,8 @@ power-split: all
 plots: all
 	python3 doc/plots/plot_conversion.py --waves build/signoff/comet_sar/spec/convert/tt/convert_waves.txt
 	python3 doc/plots/plot_layout.py
+	python3 doc/plots/plot_layout.py --gds build/layout/comparator.gds --cell comparator --out doc/plots/comparator.png
+	python3 doc/plots/plot_layout.py --gds build/layout/sample_switch.gds --cell sample_switch --out doc/plots/sample_switch.png
 	python3 doc/plots/plot_linearity.py
 	python3 doc/plots/plot_power.py
 	python3 doc/plots/plot_decision.py

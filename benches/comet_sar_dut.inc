@@ -9,7 +9,7 @@ xhi_n7 trim_n7 bench 0 sg13g2_tiehi
 xhi_n3 trim_n3 bench 0 sg13g2_tiehi
 xlo trim_lo bench 0 sg13g2_tielo
 
-xdut vinp vinn vref vdd 0 clk rst_n
+xdut vinp vinn vref vdd vddd 0 clk rst_n
 + trim_p15 trim_lo trim_lo trim_lo trim_p11 trim_lo trim_lo trim_lo
 + trim_p7 trim_lo trim_lo trim_lo trim_p3 trim_lo trim_lo trim_lo
 + trim_n15 trim_lo trim_lo trim_lo trim_n11 trim_lo trim_lo trim_lo

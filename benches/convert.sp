@@ -5,8 +5,10 @@ comet_sar converting eight DC inputs
 .include spice/comet_sar.spice
 .include build/synth/sar_ctrl.spice
 
-* supplies; power is read from the currents of these sources
+* supplies; power is read from the currents of these sources, sar_ctrl
+* on VDDD at the same voltage as VDD
 vvdd vdd 0 {vdd}
+vvddd vddd 0 {vdd}
 vvref vref 0 {vref}
 vbench bench 0 {vdd}
 
@@ -16,10 +18,12 @@ xclk clk clk_src bench 0 sg13g2_buf_2
 vrst rst_src 0 pwl(0 0 {0.7*period} 0 {0.7*period+1n} {vdd})
 xrst rst_n rst_src bench 0 sg13g2_buf_1
 
-* conversion k samples at (12k - 11) periods; each input moves six periods earlier
-.param d1=-0.1 d2=0.3 d3=-0.5 d4=0.7 d5=-0.7 d6=0.5 d7=-0.3 d8=0.1
-.param t2={7*period} t3={19*period} t4={31*period} t5={43*period}
-.param t6={55*period} t7={67*period} t8={79*period} edge=10n
+* conversion k tracks from (12k - 12) to (12k - 11) periods, and its input is
+* applied as its tracking starts, so that every input stays constant through
+* its own conversion
+.param d1=-0.13 d2=0.39 d3=-0.66 d4=0.92 d5=-0.92 d6=0.66 d7=-0.39 d8=0.13
+.param t2={12*period} t3={24*period} t4={36*period} t5={48*period}
+.param t6={60*period} t7={72*period} t8={84*period} edge=10n
 vsrcp srcp 0 pwl(0 {vcm_in+d1/2}
 + {t2} {vcm_in+d1/2} {t2+edge} {vcm_in+d2/2} {t3} {vcm_in+d2/2} {t3+edge} {vcm_in+d3/2}
 + {t4} {vcm_in+d3/2} {t4+edge} {vcm_in+d4/2} {t5} {vcm_in+d4/2} {t5+edge} {vcm_in+d5/2}
@@ -38,8 +42,8 @@ rinn srcn vinn 1k
 
 .include benches/comet_sar_dut.inc
 
-.save v(srcp) v(srcn) v(vdd) v(vref) v(valid) v(clk) v(dout9) v(dout8) v(dout7) v(dout6) v(dout5)
-+ v(dout4) v(dout3) v(dout2) v(dout1) v(dout0) i(vvdd) i(vvref)
+.save v(srcp) v(srcn) v(vdd) v(vddd) v(vref) v(valid) v(clk) v(dout9) v(dout8) v(dout7) v(dout6) v(dout5)
++ v(dout4) v(dout3) v(dout2) v(dout1) v(dout0) i(vvdd) i(vvddd) i(vvref)
 + v(xdut.top_p) v(xdut.top_n) v(xdut.cmp_clk) v(xdut.cmp_p) v(xdut.cmp_n)
 * the last VALID rises at (12 conversions - 1) periods and is read 100 ns later
 .tran 10n {(12*conversions-0.55)*period}
@@ -49,6 +53,7 @@ run
 let valid_mid = v(valid) - 0.5*v(vdd)
 let vin_diff = v(srcp) - v(srcn)
 let vddp = -v(vdd)*i(vvdd)
+let vdddp = -v(vddd)*i(vvddd)
 let vrefp = -v(vref)*i(vvref)
 * every measure is preset, because a failed meas keeps its last value
 let k = 1
@@ -93,14 +98,16 @@ if tfirst lt 0 | tlast lt 0
   echo "power: fewer conversions than asked for"
 else
   meas tran pvdd avg vddp from=$&tfirst to=$&tlast
+  meas tran pvddd avg vdddp from=$&tfirst to=$&tlast
   meas tran pvref avg vrefp from=$&tfirst to=$&tlast
-  let power_uw = (pvdd + pvref)*1e6
+  let power_uw = (pvdd + pvddd + pvref)*1e6
   let vdd_power_uw = pvdd*1e6
+  let vddd_power_uw = pvddd*1e6
   let vref_power_uw = pvref*1e6
-  print power_uw vdd_power_uw vref_power_uw
+  print power_uw vdd_power_uw vddd_power_uw vref_power_uw
 end
 * simulator effort, for the CPU record (not figures: the names have spaces)
-rusage traniter tranpoints accept rejected trantime
+rusage all
 wrdata convert_waves.txt v(xdut.top_p) v(xdut.top_n) v(xdut.cmp_clk) v(xdut.cmp_p) v(xdut.cmp_n) v(clk) v(valid)
 .endc
 .end

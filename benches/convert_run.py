@@ -10,10 +10,13 @@ import argparse
 import os
 import sys
 
+import numpy as np
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "python"))
 sys.path.insert(0, os.path.join(ROOT, "model"))
 
+import decisions  # noqa: E402
 import front_end  # noqa: E402
 from comet_sar import spicerun  # noqa: E402
 from comet_sar.fit import FitError, check_conversions, fit_error_lsb, read_conversions, read_figures  # noqa: E402
@@ -22,16 +25,23 @@ from run_model import Model, ModelError  # noqa: E402
 
 DECK = "benches/convert.sp"
 TRIM_NOMINAL = 0x8888
+RANDOM_LIMIT_V = 0.92
 
 
-def transistor_run(folder, corner, conversions):
+def random_inputs(seed, count=8):
+    """Differential inputs drawn evenly over +-0.92 V from a fixed seed."""
+    values = np.random.default_rng(seed).uniform(-RANDOM_LIMIT_V, RANDOM_LIMIT_V, count)
+    return {f"d{index + 1}": f"{value:.6f}" for index, value in enumerate(values)}
+
+
+def transistor_run(folder, corner, conversions, inputs=None):
     header = spicerun.header_at(corner["header"])
-    body = spicerun.deck_body(DECK, {"conversions": conversions})
+    body = spicerun.deck_body(DECK, dict(inputs or {}, conversions=conversions))
     log = spicerun.run_deck(folder, "convert", "comet_sar converting eight DC inputs", header,
-                            [corner["netlist"], spicerun.stdcell_netlist()], body)
+                            [corner["netlist"], spicerun.stdcell_netlist()], body, progress=True)
     figures = read_figures(log.splitlines())
     inputs, codes = read_conversions(figures, conversions)
-    for name in ("power_uw", "vdd_power_uw", "vref_power_uw"):
+    for name in ("power_uw", "vdd_power_uw", "vddd_power_uw", "vref_power_uw"):
         if name not in figures:
             raise FitError(f"{name} was not printed")
     return inputs, codes, figures
@@ -56,12 +66,16 @@ def main(argv):
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("--conversions", type=int, default=8, choices=range(2, 9), metavar="2..8",
                         help="fewer conversions give codes and power but no fit")
+    parser.add_argument("--random", type=int, metavar="SEED",
+                        help="inputs drawn over +-0.92 V from this seed in place of the eight fixed ones")
     args = parser.parse_args(argv)
     try:
         corner = spicerun.corner_environment()
         folder = corner["dir"]
         where = f"corner {corner['corner']}, sample {corner['seed'] or 'nominal'}"
-        inputs, codes, figures = transistor_run(folder, corner, args.conversions)
+        drawn = random_inputs(args.random) if args.random is not None else None
+        inputs, codes, figures = transistor_run(folder, corner, args.conversions, drawn)
+        checked = decisions.report(os.path.join(folder, "convert_waves.txt"))
         if args.conversions == 8:
             error = fit_error_lsb(inputs, codes)
         else:
@@ -75,12 +89,16 @@ def main(argv):
         return 1
 
     print(f"# {where}: whole converter on transistors, extracted array, synthesized logic")
+    if drawn:
+        print(f"# inputs drawn from seed {args.random}")
     for index, (vin, code) in enumerate(zip(inputs, codes)):
         line = f"# {vin:+.4f} V -> {int(code)}"
         if modelled is not None:
             line += f", model {modelled[index]}"
         print(line)
-    for name in ("power_uw", "vdd_power_uw", "vref_power_uw"):
+    for line in checked:
+        print(line)
+    for name in ("power_uw", "vdd_power_uw", "vddd_power_uw", "vref_power_uw"):
         print(f"{name} = {figures[name]:.4f}")
     if error is not None:
         print(f"fit_error_lsb = {error:.4f}")

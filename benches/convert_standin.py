@@ -172,7 +172,7 @@ def judge_convert(log, conversions, where, limits, corner_name):
     inputs, codes = read_conversions(figures, conversions)
     for vin, code in sorted(zip(inputs, codes)):
         print(f"# {vin:+.3f} V -> {int(code)}")
-    for name in ("power_uw", "vdd_power_uw", "vref_power_uw"):
+    for name in ("power_uw", "vdd_power_uw", "vddd_power_uw", "vref_power_uw"):
         if name not in figures:
             raise FitError(f"{name} was not printed")
         print(f"{name} = {figures[name]:.4f}")

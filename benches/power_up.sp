@@ -8,6 +8,7 @@ comet_sar power-up with VREF ahead of VDD
 * no series resistance on the supplies, as in the convert bench
 vvref vref 0 pwl(0 0 1u {vref})
 vvdd vdd 0 pwl(0 0 3u 0 5u {vdd})
+vvddd vddd 0 pwl(0 0 3u 0 5u {vdd})
 vbench bench 0 pwl(0 0 3u 0 5u {vdd})
 vsrcp srcp 0 pwl(0 0 6u 0 7u {vcm_in+vin_diff/2})
 vsrcn srcn 0 pwl(0 0 6u 0 7u {vcm_in-vin_diff/2})

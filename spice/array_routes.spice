@@ -1,14 +1,16 @@
 * array_routes: estimated wires between the drawn cdac_half and the blocks around it
-* Only what lies outside the drawn cell is here. The array's own wiring comes
-* from its extraction.
+* Only what lies outside the drawn cells is here. The array's, the sample
+* switch's and the comparator's own wiring comes from their extraction; the
+* routes between them, and the wires to the drivers, which are still
+* schematics, stay estimated until the macro is drawn.
 
 .subckt array_routes TOP B8 B7 B6 B5 B4 B3 B2 B1 B0 X3 X2 X1 X0
 + TB15 TB14 TB13 TB12 TB11 TB10 TB9 TB8 TB7 TB6 TB5 TB4 TB3 TB2 TB1 TB0 VSS
 
 * top plate to the sample switch and the comparator input
-* 40 um of Metal5 at 0.5 um over the Metal4 plane, with its fringe, and the
-* vias down to the devices
-XPTOP TOP VSS cparasitic c=5f
+* 40 um of Metal5 at 0.5 um over the Metal4 plane, with its fringe; the vias
+* down to the devices are in the drawn cells (2.4 and 2.8 fF extracted)
+XPTOP TOP VSS cparasitic c=2.5f
 
 * trim nodes to their trim_reset beside the island
 XPX3 X3 VSS cparasitic c=0.3f

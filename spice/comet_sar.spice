@@ -47,7 +47,7 @@ xreset1 X1 TRACK_B VREF trim_reset
 xreset0 X0 TRACK_B VREF trim_reset
 .ends comet_sar_half
 
-.subckt comet_sar VINP VINN VREF VDD VSS CLK RST_N
+.subckt comet_sar VINP VINN VREF VDD VDDD VSS CLK RST_N
 + TRIM_P_15 TRIM_P_14 TRIM_P_13 TRIM_P_12 TRIM_P_11 TRIM_P_10 TRIM_P_9 TRIM_P_8 TRIM_P_7 TRIM_P_6 TRIM_P_5 TRIM_P_4 TRIM_P_3 TRIM_P_2 TRIM_P_1 TRIM_P_0
 + TRIM_N_15 TRIM_N_14 TRIM_N_13 TRIM_N_12 TRIM_N_11 TRIM_N_10 TRIM_N_9 TRIM_N_8 TRIM_N_7 TRIM_N_6 TRIM_N_5 TRIM_N_4 TRIM_N_3 TRIM_N_2 TRIM_N_1 TRIM_N_0
 + DOUT_9 DOUT_8 DOUT_7 DOUT_6 DOUT_5 DOUT_4 DOUT_3 DOUT_2 DOUT_1 DOUT_0 VALID
@@ -64,5 +64,5 @@ xcomparator TOP_P TOP_N CMP_CLK CMP_P CMP_N VDD VSS comparator
 xlogic CLK RST_N CMP_P CMP_N TRACK TRACK_B CMP_CLK
 + SWP_8 SWP_7 SWP_6 SWP_5 SWP_4 SWP_3 SWP_2 SWP_1 SWP_0
 + SWN_8 SWN_7 SWN_6 SWN_5 SWN_4 SWN_3 SWN_2 SWN_1 SWN_0
-+ DOUT_9 DOUT_8 DOUT_7 DOUT_6 DOUT_5 DOUT_4 DOUT_3 DOUT_2 DOUT_1 DOUT_0 VALID VDD VSS sar_ctrl
++ DOUT_9 DOUT_8 DOUT_7 DOUT_6 DOUT_5 DOUT_4 DOUT_3 DOUT_2 DOUT_1 DOUT_0 VALID VDDD VSS sar_ctrl
 .ends comet_sar

@@ -81,10 +81,13 @@ def deck_body(deck, overrides=None):
     return lines
 
 
-def write_spiceinit(folder):
-    # the start-up lines that signoff gives its own runs
+def write_spiceinit(folder, progress=False):
+    # the start-up lines that signoff gives its own runs; with progress the log
+    # also gets ngspice's "Reference value" lines, the transient's time so far
     kit = kit_folder()
-    init = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
+    init = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"]
+    if not progress:
+        init.insert(2, "set norefvalue")
     osdi = sorted(glob.glob(os.path.join(kit, "libs.tech", "ngspice", "osdi", "*.osdi")))
     if not osdi:
         raise SpiceError("no OSDI models in the kit")
@@ -93,10 +96,10 @@ def write_spiceinit(folder):
         handle.write("\n".join(init) + "\n")
 
 
-def run_deck(folder, name, title, header_text, includes, body, timeout_s=None):
+def run_deck(folder, name, title, header_text, includes, body, timeout_s=None, progress=False):
     """Write NAME.sp in the folder, run it, and return its log; raise on any failure."""
     os.makedirs(folder, exist_ok=True)
-    write_spiceinit(folder)
+    write_spiceinit(folder, progress)
     lines = [title, header_text.rstrip("\n")]
     lines += [f".include {path}" for path in includes]
     lines += body
