@@ -1,7 +1,7 @@
 comet_sar front end: sampled level, charge against voltage, bit and trim steps, droop
-* Both halves get the same stimulus, which model/front_end.py writes into
-* stimulus.inc with the times it reads back. The comparator sits on the top
-* plates with its clock low, as between decisions.
+* model/front_end.py writes the stimulus into stimulus.inc with the times it
+* reads back. The comparator's clock is low except in the last section, where
+* it decides before each bit step as in a conversion.
 .param vdd=1.2 vref=1.0
 .include spice/array_routes.spice
 .include spice/comet_sar.spice
@@ -13,22 +13,31 @@ vbench bench 0 {vdd}
 .include stimulus.inc
 
 * input through the converter's own source impedance
-rin_p vin_src vin_p 1k
-rin_n vin_src vin_n 1k
+rin_p vin_p_src vin_p 1k
+rin_n vin_n_src vin_n 1k
 
 * sampling edges through kit cells, as sar_ctrl drives them; the switch and
 * trim pins only load their drivers, so plain sources with 1 ns edges serve
 xtrack track track_src bench 0 sg13g2_buf_2
 xtrack_b track_b track_src bench 0 sg13g2_inv_2
-rsw8 sw8_src sw8 500
-rsw7 sw7_src sw7 500
-rsw6 sw6_src sw6 500
-rsw5 sw5_src sw5 500
-rsw4 sw4_src sw4 500
-rsw3 sw3_src sw3 500
-rsw2 sw2_src sw2 500
-rsw1 sw1_src sw1 500
-rsw0 sw0_src sw0 500
+rsw_p8 sw_p8_src sw_p8 500
+rsw_p7 sw_p7_src sw_p7 500
+rsw_p6 sw_p6_src sw_p6 500
+rsw_p5 sw_p5_src sw_p5 500
+rsw_p4 sw_p4_src sw_p4 500
+rsw_p3 sw_p3_src sw_p3 500
+rsw_p2 sw_p2_src sw_p2 500
+rsw_p1 sw_p1_src sw_p1 500
+rsw_p0 sw_p0_src sw_p0 500
+rsw_n8 sw_n8_src sw_n8 500
+rsw_n7 sw_n7_src sw_n7 500
+rsw_n6 sw_n6_src sw_n6 500
+rsw_n5 sw_n5_src sw_n5 500
+rsw_n4 sw_n4_src sw_n4 500
+rsw_n3 sw_n3_src sw_n3 500
+rsw_n2 sw_n2_src sw_n2 500
+rsw_n1 sw_n1_src sw_n1 500
+rsw_n0 sw_n0_src sw_n0 500
 rtrim15 trim15_src trim15 500
 rtrim14 trim14_src trim14 500
 rtrim13 trim13_src trim13 500
@@ -46,15 +55,16 @@ rtrim2 trim2_src trim2 500
 rtrim1 trim1_src trim1 500
 rtrim0 trim0_src trim0 500
 
-xhalf_p vin_p top_p sw8 sw7 sw6 sw5 sw4 sw3 sw2 sw1 sw0
+xhalf_p vin_p top_p sw_p8 sw_p7 sw_p6 sw_p5 sw_p4 sw_p3 sw_p2 sw_p1 sw_p0
 + trim15 trim14 trim13 trim12 trim11 trim10 trim9 trim8 trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0
 + track track_b vref vdd 0 comet_sar_half
-xhalf_n vin_n top_n sw8 sw7 sw6 sw5 sw4 sw3 sw2 sw1 sw0
+xhalf_n vin_n top_n sw_n8 sw_n7 sw_n6 sw_n5 sw_n4 sw_n3 sw_n2 sw_n1 sw_n0
 + trim15 trim14 trim13 trim12 trim11 trim10 trim9 trim8 trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0
 + track track_b vref vdd 0 comet_sar_half
 
-xclk_low cmp_clk_b bench 0 sg13g2_tielo
-xcomparator top_p top_n cmp_clk_b cmp_p cmp_n vdd 0 comparator
+* comparator clock through the gate that drives it in sar_ctrl
+xclk cmp_clk clk_src bench bench 0 sg13g2_and2_1
+xcomparator top_p top_n cmp_clk cmp_p cmp_n vdd 0 comparator
 xload_p load_p cmp_p vdd 0 sg13g2_inv_1
 xload_n load_n cmp_n vdd 0 sg13g2_inv_1
 

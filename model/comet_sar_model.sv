@@ -63,18 +63,26 @@ module comet_sar_half_model #(parameter string SIDE = "p") (
     return lookup(SAMPLED_IN, SAMPLED_TOP, sampled_count, volts);
   endfunction
 
-  // charge a bit moves when its bottom plate falls from VREF to VSS
+  // charge a bit moves when its bottom plate falls from VREF to VSS, with
+  // its trim groups that are set; the sums are kept per bit and renewed when
+  // the trim changes, because summing the groups at every settle took about
+  // a third of the model's run time in Icarus
+  real bit_total [9];
+
+  task automatic sum_bits();
+    for (int bit_index = 0; bit_index < 9; bit_index++) begin
+      bit_total[bit_index] = bit_charge[bit_index];
+      if (bit_index >= 5)
+        for (int group = 0; group < 4; group++)
+          if (trim[4 * (bit_index - 5) + group]) bit_total[bit_index] += trim_charge[4 * (bit_index - 5) + group];
+    end
+  endtask
+
   function automatic real switched_charge();
     real total;
     total = 0.0;
-    for (int bit_index = 0; bit_index < 9; bit_index++) begin
-      if (sw[bit_index]) begin
-        total += bit_charge[bit_index];
-        if (bit_index >= 5)
-          for (int group = 0; group < 4; group++)
-            if (trim[4 * (bit_index - 5) + group]) total += trim_charge[4 * (bit_index - 5) + group];
-      end
-    end
+    for (int bit_index = 0; bit_index < 9; bit_index++)
+      if (sw[bit_index]) total += bit_total[bit_index];
     return total;
   endfunction
 
@@ -155,6 +163,7 @@ module comet_sar_half_model #(parameter string SIDE = "p") (
     offset[0] = 0.0;
     offset_cm[0] = 0.5;
     if ($value$plusargs("params=%s", path)) load(path);
+    sum_bits();
     if ($value$plusargs("seed=%d", seed)) seed = seed * 2 + (SIDE == "n");
     noisy = $test$plusargs("noise");
   end
@@ -184,6 +193,7 @@ module comet_sar_half_model #(parameter string SIDE = "p") (
     top = vin;
   end
 
+  always @(trim) sum_bits();
   always @(sw or trim) if (floating) settle();
   always @(vin) if (!floating) top = vin;
 

@@ -24,12 +24,17 @@ TRIMMED = (8, 7, 6, 5)
 PLAIN = (4, 3, 2, 1, 0)
 STEP_CODES = (0, 15)
 SETTLE_NS = 160.0
+# a conversion's clock is high for 208 ns; 30 ns gives the same steps within 0.002 %
+DECIDE_NS = 30.0
+CLOCK_LOW_NS = 205.0
 SAMPLE_LEVELS = [0.1 * index for index in range(11)]
 CHARGE_GRID = [0.05 * index for index in range(22)]
 SWEEP_START = -0.1
 SWEEP_NS = 500.0
 OFFSET_COMMON_MODES = (0.05, 0.15, 0.25, 0.375, 0.5)
 STEP_LEVEL = 0.6
+CLOCKED_LEVEL = 1.0
+REST_LEVEL = 0.0
 HALVES = ("p", "n")
 
 
@@ -38,7 +43,7 @@ class Stimulus:
 
     def __init__(self):
         self.points = {}
-        self.reads = {"sweep": None, "sample": [], "step": [], "droop": []}
+        self.reads = {"sweep": None, "sample": [], "step": [], "clocked": [], "droop": []}
         self.time = 0.0
 
     def set(self, name, time, value, edge=1.0):
@@ -50,14 +55,21 @@ class Stimulus:
         points.append((start, last_value))
         points.append((start + edge, value))
 
-    def track(self, start, level, length=400.0):
-        self.set("vin_src", start, level, edge=10.0)
+    def track(self, start, level, length=400.0, level_n=None):
+        self.set("vin_p_src", start, level, edge=10.0)
+        self.set("vin_n_src", start, level if level_n is None else level_n, edge=10.0)
         self.set("track_src", start, 1.0)
         self.set("track_src", start + length, 0.0)
         return start + length
 
+    def decide(self, rise):
+        """One comparator decision from rise; returns the falling edge."""
+        self.set("clk_src", rise, 1.0)
+        self.set("clk_src", rise + DECIDE_NS, 0.0)
+        return rise + DECIDE_NS
+
     def source_line(self, name, vdd):
-        scale = 1.0 if name in ("vin_src", "sweep_src") else vdd
+        scale = 1.0 if name.startswith("vin_") or name == "sweep_src" else vdd
         points = self.points.get(name, [(0.0, 0.0)])
         pairs = " ".join(f"{time:.1f}n {value * scale:.6g}" for time, value in points)
         return f"v{name} {name} 0 pwl({pairs})"
@@ -66,8 +78,9 @@ class Stimulus:
 def build_stimulus(weights_only=False):
     """Stimulus of the front-end deck; weights_only leaves out the sampled levels and droop."""
     stimulus = Stimulus()
-    names = ["vin_src", "track_src", "sweep_ctl", "sweep_src"]
-    names += [f"sw{bit}_src" for bit in range(9)] + [f"trim{pin}_src" for pin in range(16)]
+    names = ["vin_p_src", "vin_n_src", "track_src", "sweep_ctl", "sweep_src", "clk_src"]
+    names += [f"sw_{half}{bit}_src" for half in HALVES for bit in range(9)]
+    names += [f"trim{pin}_src" for pin in range(16)]
     for name in names:
         stimulus.points[name] = [(0.0, 0.0)]
 
@@ -82,7 +95,8 @@ def build_stimulus(weights_only=False):
     stimulus.points["track_src"] = [(0.0, 1.0)]
     stimulus.points["sweep_ctl"] = [(0.0, 1.0)]
     stimulus.points["sweep_src"] = [(0.0, SWEEP_START)]
-    stimulus.points["vin_src"] = [(0.0, SWEEP_START)]
+    stimulus.points["vin_p_src"] = [(0.0, SWEEP_START)]
+    stimulus.points["vin_n_src"] = [(0.0, SWEEP_START)]
     stimulus.track(0.0, SWEEP_START, length=200.0)
     stimulus.set("sweep_src", 220.0, CHARGE_GRID[-1] - SWEEP_START, edge=SWEEP_NS)
     stimulus.set("sweep_src", 240.0 + SWEEP_NS, SWEEP_START, edge=SWEEP_NS)
@@ -106,8 +120,9 @@ def build_stimulus(weights_only=False):
             base = 4 * (bit - 5)
             for group in range(4):
                 stimulus.set(f"trim{base + group}_src", time - 15.0, float((code >> group) & 1))
-        stimulus.set(f"sw{bit}_src", time, 1.0)
-        stimulus.set(f"sw{bit}_src", time + SETTLE_NS, 0.0)
+        for half in HALVES:
+            stimulus.set(f"sw_{half}{bit}_src", time, 1.0)
+            stimulus.set(f"sw_{half}{bit}_src", time + SETTLE_NS, 0.0)
         stimulus.reads["step"].append((bit, code, time - 5.0, time + SETTLE_NS - 5.0, time + 2 * SETTLE_NS - 5.0))
         time += 2 * SETTLE_NS
     for pin in range(16):
@@ -120,10 +135,36 @@ def build_stimulus(weights_only=False):
         stimulus.reads["droop"].append((end + 50.0, end + 650.0))
         time = end + 700.0
         end = stimulus.track(time, 0.9, length=200.0)
-        stimulus.set("sw8_src", end + 20.0, 1.0)
-        stimulus.set("sw8_src", end + 850.0, 0.0)
+        for half in HALVES:
+            stimulus.set(f"sw_{half}8_src", end + 20.0, 1.0)
+            stimulus.set(f"sw_{half}8_src", end + 850.0, 0.0)
         stimulus.reads["droop"].append((end + 200.0, end + 800.0))
         time = end + 900.0
+
+    # trimmed bits again at code 0 with the comparator deciding as in a
+    # conversion, one half at a time with the other resting below, from C8 down
+    # to C5 and back up in reverse, so that each bit steps down and up between
+    # the same levels and droop cancels in the mean
+    # Each decision pulls the comparator's tail up, and the resting plate's
+    # input device then holds it, so the stepping plate sees the gate-source
+    # capacitance of its own input device. With the clock low and both plates
+    # stepping, the tail follows them and hides it (0.15 % of the gain at tt).
+    # The plain bits carry 3 % of the range and keep their steps from above.
+    order = list(TRIMMED)
+    switching = [(bit, 1.0) for bit in order] + [(bit, 0.0) for bit in reversed(order)]
+    for half in HALVES:
+        level_p, level_n = (CLOCKED_LEVEL, REST_LEVEL) if half == "p" else (REST_LEVEL, CLOCKED_LEVEL)
+        time = stimulus.track(time, level_p, length=200.0, level_n=level_n)
+        fall = stimulus.decide(time + 20.0)
+        read_times = [fall + CLOCK_LOW_NS - 3.0]
+        for bit, state in switching:
+            fall = stimulus.decide(fall + CLOCK_LOW_NS)
+            stimulus.set(f"sw_{half}{bit}_src", fall, state)
+            read_times.append(fall + CLOCK_LOW_NS - 3.0)
+        for index, bit in enumerate(order):
+            stimulus.reads["clocked"].append((half, bit, read_times[index], read_times[index + 1],
+                                              read_times[-2 - index], read_times[-1 - index]))
+        time = fall + CLOCK_LOW_NS
     stimulus.stop = time
     return stimulus
 
@@ -201,12 +242,18 @@ def extract(stimulus, times, waves):
         for _, read_in, read_top in stimulus.reads["sample"]:
             sampled.append((at(times, vin[half], read_in), at(times, top[half], read_top)))
 
-        steps = {}
-        for bit, code, before, after, back in stimulus.reads["step"]:
-            v_before, v_after, v_back = (at(times, top[half], moment) for moment in (before, after, back))
-            steps[(bit, code)] = 0.5 * ((plate_charge(v_before) - plate_charge(v_after))
-                                        + (plate_charge(v_back) - plate_charge(v_after)))
+        def step_charge(*moments):
+            """Mean charge of a step down (first to second read) and back up (third to fourth)."""
+            volts = [at(times, top[half], moment) for moment in moments]
+            return 0.5 * ((plate_charge(volts[0]) - plate_charge(volts[1]))
+                          + (plate_charge(volts[3]) - plate_charge(volts[2])))
+
+        steps = {(bit, code): step_charge(before, after, after, back)
+                 for bit, code, before, after, back in stimulus.reads["step"]}
         bits = [steps[(bit, 0)] for bit in range(9)]
+        for step_half, bit, *moments in stimulus.reads["clocked"]:
+            if step_half == half:
+                bits[bit] = step_charge(*moments)
 
         # The groups hold 1, 2, 4 and 8 units behind one coupling capacitor, so
         # they split the full-code step in that ratio. Their own unit mismatch
