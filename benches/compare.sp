@@ -31,7 +31,9 @@ xdut inp inn clk outp outn vdd 0 comparator
 xffp qp qp_b clk_b outp vdd vdd 0 sg13g2_dfrbp_1
 xffn qn qn_b clk_b outn vdd vdd 0 sg13g2_dfrbp_1
 
-.tran 0.05n {5*period}
+* a largest step of 0.1 ns gives decision times within 0.03 ns of those with
+* 0.05 ns at every corner and common mode (design notes, CPU time)
+.tran 0.1n {5*period}
 .save v(clk) v(outp) v(outn) v(vdd)
 
 .control
