@@ -44,28 +44,33 @@ def decisions(times, waves):
 
 
 def judge(found, supply):
-    """Wrong and undecided decisions; the output's sign is taken from the clear residues."""
+    """Decisions against the sign of the top plates, and undecided ones.
+
+    The output's sign is taken from the clear residues. With mismatch the
+    comparator's offset decides residues below it against the plates, so
+    such a decision is not wrong by itself.
+    """
     clear = [(residue > 0) == (output > 0) for _, residue, output in found if abs(residue) > CLEAR_RESIDUE_V]
     if not clear:
         raise SpiceError(f"no decision with a residue above {CLEAR_RESIDUE_V * 1e3:g} mV to fix the sign")
     same_sign = sum(clear) > len(clear) / 2
-    wrong, undecided = [], []
+    against, undecided = [], []
     for edge, residue, output in found:
         if abs(output) < supply / 2:
             undecided.append((edge, residue, output))
         elif ((residue > 0) == (output > 0)) != same_sign:
-            wrong.append((edge, residue, output))
-    return wrong, undecided
+            against.append((edge, residue, output))
+    return against, undecided
 
 
 def report(path):
     times, waves = read_waves(path, COLUMNS)
     found, supply = decisions(times, waves)
-    wrong, undecided = judge(found, supply)
+    against, undecided = judge(found, supply)
     smallest = min(abs(residue) for _, residue, _ in found)
-    lines = [f"# decisions: {len(found)}, wrong {len(wrong)}, undecided {len(undecided)}, "
+    lines = [f"# decisions: {len(found)}, against the top plates {len(against)}, undecided {len(undecided)}, "
              f"smallest residue {smallest * 1e3:.3f} mV (top plates {BEFORE_EDGE_S * 1e9:g} ns before the edge)"]
-    for label, entries in (("wrong", wrong), ("undecided", undecided)):
+    for label, entries in (("against", against), ("undecided", undecided)):
         for edge, residue, output in entries:
             lines.append(f"#   {label} at {edge * 1e6:.4f} us: residue {residue * 1e3:+.3f} mV, "
                          f"outputs {output:+.3f} V apart")

@@ -38,15 +38,15 @@ def test_wrong_and_undecided_decisions_are_found(tmp_path, sign):
     residues = [20e-3, -30e-3, 8e-3, -0.4e-3, 0.2e-3, -12e-3]
     outputs = [1.2, -1.2, 1.2, 1.2, 0.1, -1.2]
     lines = decisions.report(write_waves(tmp_path / "waves.txt", residues, outputs, sign))
-    assert lines[0].startswith("# decisions: 6, wrong 1, undecided 1, smallest residue 0.200 mV")
-    assert "wrong at 1.4000 us: residue -0.400 mV" in lines[1]
+    assert lines[0].startswith("# decisions: 6, against the top plates 1, undecided 1, smallest residue 0.200 mV")
+    assert "against at 1.4000 us: residue -0.400 mV" in lines[1]
     assert "undecided at 1.8000 us: residue +0.200 mV" in lines[2]
 
 
 def test_every_decision_right(tmp_path):
     residues = [-20e-3, 30e-3, 1e-3]
     lines = decisions.report(write_waves(tmp_path / "waves.txt", residues, [-1.2, 1.2, 1.2]))
-    assert lines == ["# decisions: 3, wrong 0, undecided 0, smallest residue 1.000 mV "
+    assert lines == ["# decisions: 3, against the top plates 0, undecided 0, smallest residue 1.000 mV "
                      "(top plates 2 ns before the edge)"]
 
 

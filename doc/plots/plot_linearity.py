@@ -27,12 +27,7 @@ def curves(path):
     if data.ndim != 2 or data.shape[1] != 2:
         sys.exit(f"{path}: expected an input and one code on each line")
     levels = linearity.transition_levels(data[:, 0], data[:, 1:].astype(int))
-    dnl = linearity.dnl(levels)
-    measured = numpy.flatnonzero(numpy.isfinite(levels))
-    offset, slope = linearity.line_fit(measured.astype(float), levels[measured])
-    inl = numpy.full(levels.size, numpy.nan)
-    inl[measured] = (levels[measured] - (offset + slope * measured)) / slope
-    return dnl, inl
+    return linearity.dnl(levels), linearity.edge_inl(levels)
 
 
 def main():
