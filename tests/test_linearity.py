@@ -340,3 +340,18 @@ def test_weight_fit_needs_most_of_the_range():
     levels[:200] = np.nan
     with pytest.raises(LinearityError, match="edges 200 to 1023 measured"):
         linearity.fit_weights(levels)
+
+
+@pytest.mark.parametrize("heavy, expected", [
+    ("n", [-2.0, -1.0, -0.5, -0.5, -2.0, -1.0, -0.5, 0.0]),
+    ("p", [-2.0, -1.0, -0.5, 0.0, -2.0, -1.0, -0.5, -0.5]),
+])
+def test_carry_targets_follow_the_other_half(heavy, expected):
+    # C0 of one half half a unit heavy: the other half's C5 must carry it, and every higher carry after it
+    weights = {"p": NOMINAL_WEIGHTS.copy(), "n": NOMINAL_WEIGHTS.copy()}
+    weights[heavy][0] += 0.5
+    fit = linearity.WeightFit(0.0, weights["p"], weights["n"], 0.0)
+    assert np.allclose(fit.carry_errors(1.0), expected, atol=1e-12)
+    side = 0 if heavy == "n" else 4
+    assert np.allclose(fit.carry_targets(1.0)[side:side + 4], [258.0, 129.0, 64.5, 32.5], atol=1e-12)
+

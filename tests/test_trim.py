@@ -7,7 +7,7 @@ import pytest
 
 from conftest import ROOT
 from comet_sar import trim
-from comet_sar.linearity import NOMINAL_WEIGHTS, TRIMMED
+from comet_sar.linearity import NOMINAL_WEIGHTS, TRIMMED, UNTRIMMED
 from comet_sar.trim import CaptureError, TrimError
 from test_linearity import LSB_V, sar_codes
 
@@ -42,17 +42,28 @@ class SyntheticDie:
         weights[1, list(TRIMMED)] += self.error(codes)[4:]
         return weights
 
-    def lsb(self, codes):
-        return self.weights(codes).sum() / (2 * NOMINAL_WEIGHTS.sum())
-
     def expected_errors(self, codes):
-        weights = self.weights(codes) / self.lsb(codes) - NOMINAL_WEIGHTS
-        return np.concatenate((weights[0, list(TRIMMED)], weights[1, list(TRIMMED)]))
+        """Each trimmed capacitor against the weight that makes its carry code one code width wide.
+
+        The targets take the other half's untrimmed weights and its lower
+        targets, as the procedure does, and the code width is the whole range
+        over its 1022 edges.
+        """
+        weights = self.weights(codes)
+        width = weights.sum() / 1022
+        targets = {}
+        below = [weights[1, list(UNTRIMMED)].sum(), weights[0, list(UNTRIMMED)].sum()]
+        for index in sorted(TRIMMED):
+            for half in (0, 1):
+                targets[half, index] = width + below[half]
+            for half in (0, 1):
+                below[half] += targets[1 - half, index]
+        return np.array([(weights[half, index] - targets[half, index]) / width
+                         for half in (0, 1) for index in TRIMMED])
 
     def best(self):
-        """Code of least error against the average unit of the array at code 8."""
-        target = (self.lsb([8] * 8) - 1) * np.array([256, 128, 64, 32] * 2)
-        errors = np.array([self.error([code] * 8) - target for code in range(16)])
+        """Code of least carry error for each capacitor."""
+        errors = np.array([self.expected_errors([code] * 8) for code in range(16)])
         return np.argmin(np.abs(errors), axis=0).tolist()
 
     def __call__(self, trim_p, trim_n):
@@ -284,8 +295,8 @@ def test_swapped_sign_msb_error(tmp_path, sign):
 
 def test_flipped_correction_is_caught(tmp_path, monkeypatch):
     # read every error with the wrong sign: the search must stop on the step, not trim the wrong way
-    trimmed = trim.linearity.WeightFit.trimmed
-    monkeypatch.setattr(trim.linearity.WeightFit, "trimmed", lambda self, lsb=None: -trimmed(self, lsb))
+    errors = trim.Analysis.errors
+    monkeypatch.setattr(trim.Analysis, "errors", lambda self, lsb=None: -errors(self, lsb))
     die = SyntheticDie(str(tmp_path), [0.45, 0, 0, 0, -0.45, 0, 0, 0], seed=22)
     with pytest.raises(TrimError, match="move against the trim code"):
         trim.search(die, die.name)
@@ -332,6 +343,20 @@ def test_drifting_die_does_not_converge(tmp_path):
 
     def drifting(trim_p, trim_n):
         die.errors += 0.1
+        return die(trim_p, trim_n)
+
+    # the drift follows the codes down, so the step reads as nearly zero by the last capture
+    with pytest.raises(TrimError, match="barely moves the weights"):
+        trim.search(drifting, die.name)
+    assert len(die.calls) == 6
+
+
+def test_die_drifting_under_a_step_does_not_converge(tmp_path):
+    # a drift of 0.08 LSB per capture keeps the step measurable but moves the best codes every time
+    die = SyntheticDie(str(tmp_path), [0.0] * 8, seed=33)
+
+    def drifting(trim_p, trim_n):
+        die.errors += 0.08
         return die(trim_p, trim_n)
 
     with pytest.raises(TrimError, match="no convergence in 6 captures"):

@@ -223,6 +223,30 @@ class WeightFit:
         errors_p, errors_n = self.errors(lsb)
         return np.concatenate((errors_p[list(TRIMMED)], errors_n[list(TRIMMED)]))
 
+    def carry_targets(self, lsb=None):
+        """Weights of the trimmed capacitors that make every carry one LSB wide, P C8..C5 then N C8..C5.
+
+        The code at the carry of capacitor i of one half is as wide as that
+        capacitor less all lower ones of the other half. Each target therefore
+        takes the other half's untrimmed weights and its lower targets, so it
+        depends on no trim code.
+        """
+        lsb = lsb or self.lsb()
+        targets = {"p": {}, "n": {}}
+        below = {"p": self.weights_n[list(UNTRIMMED)].sum(), "n": self.weights_p[list(UNTRIMMED)].sum()}
+        for index in sorted(TRIMMED):
+            for half, other in (("p", "n"), ("n", "p")):
+                targets[half][index] = lsb + below[half]
+            for half, other in (("p", "n"), ("n", "p")):
+                below[half] += targets[other][index]
+        return np.array([targets[half][index] for half in ("p", "n") for index in TRIMMED])
+
+    def carry_errors(self, lsb=None):
+        """Trimmed weights less their carry targets, in LSB, P C8..C5 then N C8..C5."""
+        lsb = lsb or self.lsb()
+        weights = np.concatenate((self.weights_p[list(TRIMMED)], self.weights_n[list(TRIMMED)]))
+        return (weights - self.carry_targets(lsb)) / lsb
+
 
 def fit_weights(levels):
     """Least-squares fit of offset and the 18 weights, in volts, to the code edges."""

@@ -244,7 +244,8 @@ class Analysis:
     weights: linearity.WeightFit
 
     def errors(self, lsb=None):
-        return self.weights.trimmed(lsb)
+        """Trimmed capacitors against their carry targets, in LSB, P C8..C5 then N C8..C5."""
+        return self.weights.carry_errors(lsb)
 
 
 def analyse(capture):
