@@ -7,7 +7,7 @@ on the top plates of two shielded arrays of MIM capacitors, converts with
 monotonic switching and one double-tail comparator, and presents an offset
 binary code every 12 periods of a 2.4 MHz clock. The four largest capacitors
 of each half carry a 4-bit trim, which a tester sets once per die with the
-procedure described below. At 1.2 V and 27 C it takes 3.80 uW.
+procedure described below. At 1.2 V and 27 C it takes 3.79 uW.
 
 Block diagram
 -------------
@@ -47,7 +47,11 @@ Pins
      - 1.0 V reference, drives the bottom plates
    * - VDD, VSS
      - supply
-     - 1.08 V to 1.32 V, and ground
+     - 1.08 V to 1.32 V for the comparator and the sample switches' wells,
+       and ground
+   * - VDDD
+     - supply
+     - sar_ctrl's supply, at the same voltage as VDD
    * - CLK
      - input
      - 2.4 MHz, one conversion every 12 periods
@@ -122,13 +126,16 @@ Results
 -------
 
 Every row of the specification, with its figure and the run that made it.
-"Transistors" is the schematic of the leaf cells with the extracted array
-and the synthesized logic; "model" is the real-number model with parameters
-from the front-end bench on transistors at the same corner and sample.
-Unless a row says otherwise, the run is ``signoff run signoff/comet_sar.toml``
-on this revision (SIGNOFF PASS), and the model rows are from ``signoff sim
-signoff/comet_sar.toml model --corner CORNER`` at each corner with the
-lock's five mismatch samples.
+"Transistors" is the whole converter in ngspice on the kit's cards: the
+drawn array, comparator and sample switches extracted, the drivers from
+their schematics, the routes between the cells estimated, and the
+synthesized logic. "Model" is the real-number model with parameters from
+the front-end bench on the same transistors at the same corner and sample.
+The transistor rows are from a fresh-clone CI run (``signoff run
+signoff/comet_sar.toml``), and the model rows from ``signoff sim
+signoff/comet_sar.toml model --corner tt,ss_cold,ff_hot --samples 5`` with
+the trim search as it stands, since the CI run's search still took the
+array's average unit as its target (design notes, trim procedure).
 
 .. list-table::
    :header-rows: 1
@@ -140,30 +147,30 @@ lock's five mismatch samples.
      - Corners and samples
      - Bench
      - View
-   * - Power at 200 kS/s, VDD and VREF, logic included
+   * - Power at 200 kS/s, VDD, VDDD and VREF
      - at most 20 uW (stretch 8 uW)
-     - 3.80 uW (2.95 uW at ss_cold and 7.02 uW at ff_hot, not judged)
+     - 3.79 uW (2.98 uW at ss_cold and 7.06 uW at ff_hot, not judged)
      - tt
      - convert
      - transistors
    * - Eight DC inputs, error after offset and gain are removed
      - within 2 LSB
-     - 0.40, 0.58 and 0.82 LSB
+     - 0.58, 0.40 and 0.40 LSB
      - tt, mismatch samples 1 to 3
      - convert
      - transistors
    * - Eight DC inputs, error after offset and gain are removed
      - within 3 LSB
-     - 0.40, 0.31 and 0.46 LSB
+     - 0.32, 0.49 and 0.54 LSB
      - tt, ss_cold, ff_hot
      - convert
      - transistors
    * - Comparator decision at 0.85 mV overdrive
      - within 40 ns
-     - 6.3, 13.8 and 3.9 ns (worst of 0.05 V and 0.5 V common mode)
+     - 7.1, 15.3 and 4.5 ns (worst of 0.05 V and 0.5 V common mode)
      - tt, ss_cold, ff_hot
      - compare
-     - schematic
+     - extracted
    * - Top-plate parasitic gain error
      - at most 10 %
      - 3.23, 3.01 and 3.48 %
@@ -172,25 +179,25 @@ lock's five mismatch samples.
      - extracted
    * - Top plate moved by a minimum-spaced line, 0 to 1.2 V in 1 ns
      - at most 0.2 mV
-     - 0.00027, 0.00027 and 0.00014 mV
+     - 0.00027, 0.00026 and 0.00014 mV
      - tt, ss_cold, ff_hot
      - array_xtalk
      - extracted
-   * - DNL after trim
+   * - DNL after trim, codes from the tester's search
      - at most 0.6 LSB
-     - 0.11 to 0.18, 0.11 to 0.18 and 0.14 to 0.21 LSB
+     - 0.12 to 0.21, 0.11 to 0.47 and 0.14 to 0.21 LSB
      - tt, ss_cold, ff_hot, 5 samples each
      - model
      - model
    * - DNL before trim, code 8 (printed)
      - none
-     - 0.31 to 0.47, 0.31 to 0.61 and 0.21 to 0.34 LSB
+     - 0.32 to 0.71, 0.34 to 0.71 and 0.32 to 0.72 LSB
      - tt, ss_cold, ff_hot, 5 samples each
      - model
      - model
    * - ENOB with kT/C and comparator noise from .noise (stretch)
      - at least 9.3 bits
-     - 9.70 to 9.74, 9.67 to 9.75 and 9.68 to 9.72 bits
+     - 9.75 to 9.82, 9.74 to 9.84 and 9.72 to 9.77 bits
      - tt, ss_cold, ff_hot, 5 samples each
      - model
      - model
@@ -233,23 +240,67 @@ lock's five mismatch samples.
 
 The gain error and crosstalk rows are also met by ``signoff run
 signoff/cdac_half.toml`` and ``signoff run signoff/cdac_xtalk.toml`` on the
-drawn cells alone. INL is not a row. On the model it is 0.73 to 1.06 LSB
-after trim, most of it in the last 20 codes at each end, where one top
-plate is sampled within about 40 mV of VSS or VREF. Which part of the
-front end bends it there was not isolated.
+drawn cells alone, and the decision row by ``signoff run
+signoff/comparator.toml`` on the drawn comparator alone (15.27 ns worst).
+The sample switch's own rows, the differential held-level error after a
+line fit over +-0.92 V (at most 0.2 LSB) and the settling of a 0.3 V step
+through 1 kOhm (at most 0.25 LSB), are met by ``signoff run
+signoff/sample_switch.toml`` with 0.048 and 0.049 LSB worst, both at
+ss_cold.
+
+INL is not a row. Two INL figures are given, as the trim section explains:
+the averaged-code INL that the specification defines, which holds up to
+0.5 LSB of quantization, and the INL from the code edges. On the model the
+edge INL after trim is 0.19 to 0.28, 0.18 to 0.49 and 0.19 to 0.24 LSB at
+tt, ss_cold and ff_hot over the whole range, and 0.33 to 0.61 LSB at code
+8.
+
+.. list-table:: Power by supply, convert runs of the CI run
+   :header-rows: 1
+
+   * - Supply
+     - tt (uW)
+     - ss_cold (uW)
+     - ff_hot (uW)
+   * - VDD, comparator
+     - 0.49
+     - 0.35
+     - 0.70
+   * - VDDD, sar_ctrl
+     - 2.44
+     - 1.76
+     - 5.49
+   * - VREF, DAC and drivers
+     - 0.86
+     - 0.87
+     - 0.86
 
 Curves
 ------
 
 .. figure:: plots/linearity.png
 
-   DNL and INL before trim (code 8) and after it, on the model at tt with
-   mismatch sample 1 (``signoff sim signoff/comet_sar.toml model --corner tt``, ``python3 doc/plots/plot_linearity.py``).
+   DNL and INL from the code edges before trim (code 8) and after it, on the
+   model at tt with mismatch sample 1 (``signoff sim signoff/comet_sar.toml model --corner tt``, ``python3 doc/plots/plot_linearity.py``).
 
 .. figure:: plots/power.png
 
    Power at 200 kS/s against VDD at the three corners, with the parts drawn
-   from VDD and from VREF (the convert runs of ``signoff run signoff/comet_sar.toml``, ``python3 doc/plots/plot_power.py``).
+   from VDD, VDDD and VREF (the convert runs of ``signoff run signoff/comet_sar.toml``, ``python3 doc/plots/plot_power.py``).
+
+.. figure:: plots/cdac_half.png
+
+   The drawn cdac_half: its layers, and each MIM unit coloured by the net
+   it belongs to, the squares drawn twice the 1.15 um unit so that the
+   colours show (``make layout``, ``python3 doc/plots/plot_layout.py``).
+
+.. figure:: plots/comparator.png
+
+   The drawn comparator, 12.70 um by 15.30 um (``make plots``).
+
+.. figure:: plots/sample_switch.png
+
+   The drawn sample switch, 2.96 um by 6.64 um (``make plots``).
 
 .. figure:: plots/decision.png
 
@@ -274,9 +325,17 @@ file. The recommended ramp runs from -0.95 V to +0.95 V in 0.25 mV steps
 Each code edge is the input where half of the conversions lie below that
 code. The edges give DNL and missing codes. The averaged codes give a
 least-squares line, which sets offset and gain, and INL is the average less
-that line. Offset, gain and the 18 capacitor weights are fitted to the code
-edges by least squares, and the weight errors are expressed in LSB of the
-array's average unit. The search starts with code 8 on all eight trimmed
+that line, as the specification defines it. That INL holds the quantization
+of the averaged code, up to 0.5 LSB on a noiseless ideal die. The analysis
+therefore also gives INL from the code edges, each edge less the
+least-squares line through the edges, which is zero on an ideal die. The
+report names them ``inl`` (averaged code) and ``edge inl`` (code edges).
+
+Offset, gain and the 18 capacitor weights are fitted to the code edges by
+least squares. Each trimmed capacitor is compared with its carry target,
+the weight that makes the code at its carry one LSB wide (one LSB plus every
+lower capacitor of the other half, with the other half's trimmed ones at
+their own targets), and its error is expressed in LSB. The search starts with code 8 on all eight trimmed
 capacitors. The second capture moves each one against its error by at least
 three codes, so that the step per code is measured. Each capacitor is then
 moved to the code of least estimated error, and stays where it is unless
@@ -334,22 +393,50 @@ with a line end. An error names the file, the line and what is wrong.
    * - ``step_lsb``, ``captures``
      - Measured step per code and number of captures
    * - ``dnl_lsb``, ``inl_lsb``
-     - Largest DNL and INL at the chosen codes
-   * - ``dnl_untrimmed_lsb``, ``inl_untrimmed_lsb``
+     - Largest DNL and averaged-code INL at the chosen codes
+   * - ``inl_edges_lsb``
+     - Largest INL from the code edges at the chosen codes
+   * - ``dnl_untrimmed_lsb``, ``inl_untrimmed_lsb``, ``inl_edges_untrimmed_lsb``
      - The same at code 8
    * - ``missing``
      - Missing codes at the chosen codes, or ``none``
    * - ``error_p_lsb``, ``error_n_lsb``
-     - Remaining weight errors of C8 to C5
+     - Remaining errors of C8 to C5 against their carry targets
 
-On the model of one die (front-end parameters of the tt run with mismatch
-sample 1, ``make trim-demo``, noise included) the search took 3 captures,
-measured 0.124 LSB per code and chose TRIM_P 0x8888 and TRIM_N 0x7a88. DNL
-in its captures fell from 0.31 LSB at code 8 to 0.24 LSB. The model bench's
-own search, which sets each carry to one code width, chose 0x3677 and
-0x3778 on the same die for 0.18 LSB on a ramp without noise. The two aim at
-different things (the procedure at weights against the array's average
-unit), so their codes differ.
+The model bench runs this search on the model of each die, with the model
+converting every capture with its noise estimates, and judges dnl_trimmed
+at the codes it chooses. With the recommended ramp of 8 conversions per
+step (``make trim-ramp``, the five mismatch samples at tt) the search took 3
+captures on every die, and DNL on a noiseless ramp of the model fell from
+0.32 to 0.71 LSB at code 8 to 0.12 to 0.21 LSB at the chosen codes.
+
+.. list-table:: ``make trim-ramp``
+   :header-rows: 1
+
+   * - Sample
+     - TRIM_P
+     - TRIM_N
+     - DNL after trim (LSB)
+   * - 1
+     - 0xb89a
+     - 0xbaa9
+     - 0.211
+   * - 2
+     - 0x7988
+     - 0x9baa
+     - 0.210
+   * - 3
+     - 0x8a98
+     - 0x9a79
+     - 0.185
+   * - 4
+     - 0x8887
+     - 0x999a
+     - 0.185
+   * - 5
+     - 0xdaa9
+     - 0xbc98
+     - 0.117
 
 Integration
 -----------
@@ -366,10 +453,20 @@ VREF load
    edge and in the return to VREF during state 11. The reference must settle each step to a quarter LSB (0.5 mV)
    within the 208 ns low half period, so it needs a local decoupling
    capacitor of a few nanofarads or a buffer of matching bandwidth.
+Supplies
+   VDD feeds the comparator and the sample switches' wells, VDDD the SAR
+   logic, and both must be at the same voltage. They are separate pins so
+   that the logic's switching current stays off the comparator's supply.
 Input source
    The sample switch tracks for one period (417 ns). With a source of up to
    1 kOhm per input the top plate (about 1.37 pF) settles within a quarter
    LSB at every corner. Larger sources need a buffer or a slower clock.
+Moving inputs
+   The figures above are for inputs held through each conversion. An input
+   that moves while the switches hold moves the held level: by the switch's
+   coupling of 1.4 fF from IN to OUT (0.11 % of the step) at every corner,
+   and at ff_hot also by the off switch's leakage, about 0.3 LSB per volt of
+   change during the second half of a conversion.
 Layout
    Nothing may be routed over the array on TopMetal2. The shield ring and
    the Metal4 plane must be tied to VSS.

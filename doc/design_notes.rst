@@ -36,8 +36,49 @@ value when the switch opens.
      - 0.14 to 0.16
 
 The worst settling error is 0.05 LSB against the 0.25 LSB target. The
-injection varies by at most 0.16 mV over the input range, and both halves
-inject alike, so the differential part is below 0.1 LSB.
+injection was measured at 0.45, 0.50 and 0.55 V only and varies by at most
+0.16 mV there. An earlier version of these notes said "over the input range"
+of that figure, which was not measured.
+
+The bench now also holds the input at 13 levels from 0 V to 1.0 V and reads
+the held level 150 ns after the hold edge. The differential error at 0.5 V
+common mode, e(0.5 + d/2) - e(0.5 - d/2), is fitted by a line over d from
+-0.92 to +0.92 V, and held_error_lsb is its largest residual, against the
+0.2 LSB budget of the error table. The switch's own configuration
+(``signoff/sample_switch.toml``) holds it to that budget and the settling
+error to 0.25 LSB, as rows of the project's own limits file, on the drawn
+and extracted cell.
+
+.. list-table:: ``signoff sim signoff/sample_switch.toml sample_switch``
+   :header-rows: 1
+
+   * - Run
+     - held_error_lsb, extracted
+     - held_error_lsb, schematic
+     - Held level minus input, 0 to 1.0 V, extracted (mV)
+   * - ``--corner tt``
+     - 0.026
+     - 0.046
+     - -0.62 to +0.01
+   * - ``--corner ss_cold``
+     - 0.048
+     - 0.075
+     - -0.41 to +0.05
+   * - ``--corner ff_hot``
+     - 0.020
+     - 0.033
+     - -0.98 to +0.11
+   * - ``--corner ss_cold --at temp=85``
+     - 0.052
+     - 0.071
+     - -0.42 to +0.03
+
+The single-ended error reaches about 1 mV near 1.0 V, where the NMOS turns
+off, but both halves see it at mirrored inputs, so after the line fit the
+differential part stays below 0.08 LSB everywhere. The gate keeps its width
+and needs no dummy devices. The extracted cell shows less error than the
+schematic, because the drawn OUT is the smaller middle diffusion while the
+schematic's estimate puts OUT on the outer ones.
 
 Comparator tail length
 ----------------------
@@ -305,6 +346,122 @@ Top-plate and trim-node drift
    within 0.2 mV, most likely from trim_reset's gate current. This is about
    0.03 mV at the top plate and is cleared by the next track phase.
 
+Drawn comparator
+----------------
+
+``layout/comparator.tcl`` draws the comparator in one flat cell of 12.70 um
+by 15.30 um (194.3 um2) from the kit's device generators, with its own
+contacts and wiring. The cell is mirrored about its vertical axis, with the
+P side (INP, DP, SN_B, OUTP) on the left, INP and INN on the left and right
+edges, CLK, OUTP, OUTN and VSS at the bottom and VDD at the top. The input
+pair sits in two rows of a dummy, two fingers of one device, two of the
+other and a dummy, so that M4 and M5 share a centroid. The upper row is
+mirrored about the axis and the lower row is symmetric under a half turn,
+which lets DP and DN cross without unequal wiring. The integrating devices
+M8 and M9 are placed in mirror, with their gate contacts on opposite sides
+as the half-turn row asks. Every clock wire that crosses the cell does so on
+the axis, and the crossing tracks of SP_B and SN_B lie between a VSS and a
+VDD shield. The tail's width is one variable of the script, which the
+planted tail fault changes together with the schematic.
+
+.. list-table:: ``signoff run signoff/comparator.toml`` and ``signoff extract signoff/comparator.toml comparator``
+   :header-rows: 1
+
+   * - Quantity
+     - Figure
+     - Budget
+   * - DRC, LVS
+     - 0 errors, 29 devices and 7 ports matched
+     -
+   * - Wiring of INP and INN
+     - 2.84 and 3.01 fF
+     -
+   * - Input capacitance at 1 MHz, tt, CLK low (wiring and gates)
+     - 9.33 and 9.51 fF (schematic 7.14 fF)
+     - at most 12 fF a side
+   * - Input capacitance at 1 MHz, tt, CLK high
+     - 18.0 and 18.2 fF (schematic 19.0 fF)
+     -
+   * - Wiring of DP and DN
+     - 5.492 and 5.472 fF, 0.020 fF apart
+     - within 0.1 fF
+   * - Wiring of SN_B and SP_B
+     - 2.967 and 2.979 fF
+     -
+
+The input capacitance was read with an AC source of 1 MHz on each input in
+a scratch deck. With CLK high the input pair's gate capacitance brings both
+views to about 18 to 19 fF, so the 12 fF budget is met in the reset phase,
+during which the DAC switches, and the decision phase is the pair's own.
+
+.. list-table:: Decision at 0.85 mV, ``signoff run signoff/comparator.toml`` (extracted) and ``signoff sim signoff/comparator.toml compare --schematic``
+   :header-rows: 1
+
+   * - Corner
+     - vcm 0.05 V, extracted / schematic (ns)
+     - vcm 0.5 V, extracted / schematic (ns)
+   * - tt
+     - 4.90 / 4.28
+     - 7.14 / 6.32
+   * - ss_cold
+     - 7.14 / 6.17
+     - 15.28 / 13.76
+   * - ff_hot
+     - 3.63 / 3.12
+     - 4.50 / 3.91
+
+The drawing slows each decision by about 15 %, and the worst, 15.3 ns at
+ss_cold, stays inside the 20 ns that the timing budget allows and far from
+the 40 ns row.
+
+.. list-table:: Offset with mismatch off, ``signoff sim signoff/comparator.toml compare_offset --samples 0 --at vcm=0.05,0.5``, extracted and ``--schematic``
+   :header-rows: 1
+
+   * - Corner
+     - vcm 0.05 V, extracted / schematic (mV)
+     - vcm 0.5 V, extracted / schematic (mV)
+     - Added by the drawing (mV)
+   * - tt
+     - -0.063 / -0.005
+     - -0.063 / -0.005
+     - -0.059, -0.059
+   * - ss_cold
+     - +0.044 / +0.005
+     - +0.034 / +0.005
+     - +0.039, +0.029
+   * - ff_hot
+     - -0.063 / -0.005
+     - -0.054 / +0.005
+     - -0.059, -0.059
+
+The drawing adds at most 0.059 mV against the 0.2 mV budget, at a bisection
+resolution of 0.01 mV. The largest remaining asymmetry is INN's 0.079 fF to
+CLKB against INP's 0.014 fF, because INN's feed to the lower row passes the
+tail's gate. As a comparison only, ten mismatch samples at tt gave a sigma of
+3.62 and 3.06 mV (extracted, 0.05 and 0.5 V) against 1.88 and 1.74 mV
+(schematic). The two views draw different mismatch for the same seed,
+because extraction gives every finger of the input pair its own instance and
+the kit draws width mismatch per instance in absolute terms, so the
+extracted pair's eight 2 um fingers carry more width mismatch than the
+schematic's two 8 um devices of four fingers.
+
+Drawn sample switch
+-------------------
+
+``layout/sample_switch.tcl`` draws the transmission gate in a cell of 2.96 um
+by 6.64 um (19.7 um2): the NMOS below, the PMOS above, each in its own
+generator cell with its guard ring, OUT on the shared middle diffusion and
+stacked up to TopMetal1 at the right edge, IN on Metal3 at the left edge, EN
+and EN_B on Metal2 at the bottom and top, and VDD and VSS on Metal1 rails.
+Both halves use this cell in the same orientation. The extraction gives OUT
+2.35 fF of wiring, of which 1.41 fF is to IN, and IN 2.93 fF. The
+``signoff/sample_switch.toml`` rows (above) are met on it at every corner.
+
+The 1.41 fF from IN to OUT is about 0.11 % of the top plate. An input that
+moves while the switch holds moves the held level by that fraction, about
+1.1 mV for a 1 V step on one input. The switch bench holds its input until
+after each read and does not see it.
+
 Drawn capacitor array
 ---------------------
 
@@ -437,8 +594,9 @@ corner header and netlist that signoff gives a command bench:
 ``benches/front_end.sp``
    Both comet_sar_half instances, the comparator with its clock low, and
    the convert deck's wire loads. A bench switch ties each top plate to a
-   ramp from 0 to 1.07 V while the sample switches are off, and the ramp
-   current is integrated for q(v). The plate is then sampled at eleven
+   ramp from -0.1 V up to 1.15 V and back down in 500 ns each way while the
+   sample switches are off, and q(v) is the mean of the two ramps'
+   integrated currents (see the charge sweep below). The plate is then sampled at eleven
    inputs from 0 to 1 V through 1 kOhm. From a plate sampled at 0.6 V each
    bit steps down for 160 ns and back, trimmed bits at codes 0 and 15, and
    the mean of the two steps cancels droop. Two holds of 600 ns give the
@@ -464,33 +622,34 @@ saves 16 steps per half.
 
 The model bench (``model/run_model.py``, bench ``model``) runs the front end
 at the corner, and at ss_cold and ff_hot a second array run at 1.2 V and
-27 C for the weights of the trim search. The search runs in the model by
-bisection of code edges. Each trimmed capacitor is set so that the code at
-its carry is one average code width wide: for C8 of the P half the code 512,
-whose width is C8 of the P half less C7 to C0 of the N half, and for C8 of
-the N half the code 511. The capacitors are taken from C5 up, so that the
-lower ones of the other half are trimmed first. Each edge is found by 22
-conversions and each code by bisection over 0 to 15. The average code width
-comes from the edges into 1 and 1023, which the end bends of INL move by
-0.2 %, and it enters each carry as a difference, so that error stays near
-0.002 LSB. The words found are held for a ramp at the corner itself, with 16
-steps per LSB, and DNL and INL come from its code edges with the same
-arithmetic as the tester's procedure (``python/comet_sar/linearity.py``).
-The untrimmed ramp at code 8 has 8 steps per LSB. Without noise the edges
-fall on ramp steps, so DNL resolves to 1/16 and 1/8 LSB. ENOB is taken from
-2048 conversions of a coherent sine of 67 cycles, 0.26 dB below the ramp's
-full scale, with the kT/C and comparator noise estimates drawn per sample
-and per decision. The bench also writes the trimmed ramp as a capture and
-runs ``python3 -m comet_sar.trim analyse`` on it.
+27 C for the weights of the trim search. The trim codes come from the
+tester's own search (``comet_sar.trim.search``, which ``python3 -m
+comet_sar.trim search`` runs), with the model of the die as its device:
+``model/capture.py`` converts each capture with the kT/C and comparator
+noise estimates, from the parameters at 1.2 V and 27 C, and the search
+takes its captures until a capture confirms its codes. In CI each ramp step
+holds two conversions, a quarter of the recommended eight, which saves about
+three CPU minutes per run; ``make trim-ramp`` runs the five samples at tt
+with eight. The words found are held for a ramp at the corner itself, with
+16 steps per LSB and no noise, and DNL and INL come from its code edges with
+the same arithmetic as the tester's procedure
+(``python/comet_sar/linearity.py``). The untrimmed ramp at code 8 has 8 steps
+per LSB. Without noise the edges fall on ramp steps, so DNL resolves to 1/16
+and 1/8 LSB. Where the search refuses a die, the bench says so and gives
+dnl_trimmed at the codes of the search's last capture, so that the figure
+is judged rather than the run failing. ENOB is taken from 2048 conversions
+of a coherent sine of 67 cycles, 0.26 dB below the ramp's full scale, with
+the kT/C and comparator noise estimates drawn per sample and per decision.
+The bench also writes the trimmed ramp as a capture and runs ``python3 -m
+comet_sar.trim analyse`` on it.
 
-A first search set each trimmed capacitor to 2^i average code widths, with
-the average taken from the edges into 1 and 1023. Those edges carry the end
-bends of INL (about 1 LSB each), which made the average 0.23 % wide and
-every target 0.6 LSB heavy for C8, so the search chose codes 11 to 13 for C8
-at ss_cold where code 4 or 5 was right. The DNL after trim stayed at 0.26 to
-0.36 LSB because DNL depends on differences between capacitors, but the
-codes drifted to the top of the range. The carry search above replaced it
-and gave 0.11 to 0.18 LSB at ss_cold (``signoff sim`` model at ss_cold).
+Before this, the bench searched inside the model by bisection of the carry
+edges, which chose other codes than the tester's procedure on the same die
+(0x8888 and 0x7a88 against 0x3677 and 0x3778 in an earlier datasheet), so
+dnl_trimmed was judged at codes that no tester would set. A first search of
+that kind set each trimmed capacitor to 2^i average code widths, with the
+average taken from the edges into 1 and 1023, which carried the end bend of
+the charge sweep (below) and drove C8's code to the top of the range.
 
 The trim search uses the sampled level, leak, offset and noise of the corner
 itself, because only the array is run again at 1.2 V and 27 C.
@@ -498,6 +657,104 @@ itself, because only the array is run again at 1.2 V and 27 C.
 The model's own limits: kickback and the comparator's memory are not
 modelled, the decision takes a fixed 5 ns, and the trim groups split their
 bit's full-code step by unit count.
+
+Charge sweep of the front end
+----------------------------
+
+The model's INL after trim was 0.73 to 1.06 LSB, almost all of it in the
+outer 40 codes at each end, while a transistor run at tt with inputs near
++-0.93 V sat within 0.3 LSB of its line at both ends. The front end's charge
+table gave 1267 fF from 0 V to 0.05 V and 1370 fF above. The sweep started
+at 0 V, the bottom of the grid: at the ramp's corner the plate's current
+steps from zero to C dv/dt within picoseconds, and the trapezoidal sum over
+the first time step after the corner counts only half of that step, so the
+first segment lost about 5 fC. A plate that the last bits pull towards 0 V
+then took 8 % larger steps in the model. With the sweep starting at -0.1 V
+the segment reads 1371 fF like the rest, and at tt the model's INL at code
+8 (from the code edges of a noiseless ramp) fell from 0.79 to 0.23 LSB
+(``signoff sim signoff/comet_sar.toml model --corner tt``, nominal sample,
+before and after).
+
+Started below 0 V with the input held there, the sweep also drew current
+through the off sample switch, whose NMOS then has its source on the input
+at -0.1 V and conducts at ff_hot. That current grows with the plate's
+voltage, so the table's slope rose from 1268 to 1282 fF across the range at
+ff_hot and C8 read 0.6 unit light (254.24 against 254.84 units at tt). The
+sweep now runs up to 1.15 V and back down at the same rate. Leakage adds the
+same current on both ramps while the plate's own current changes sign, so
+the mean of the two ramps holds the capacitance alone, and each ramp's
+corner lies outside the grid and adds only a constant. The table is now flat
+to 0.1 % at every corner (1370, 1473 and 1267 fF at tt, ss_cold and ff_hot)
+and C8 reads 254.83 to 254.85 units at all three. These figures are from the
+front-end deck run on its own with the headers and netlists of the nominal
+convert runs (a scratch script outside the repository).
+
+Model gain against the transistors
+----------------------------------
+
+With the charge sweep mended, the model's codes at +-0.92 V still lay 0.6
+to 1.07 codes inside the transistors' at every corner. Each DAC step in a
+converter run at tt, read on the top plates just before consecutive rising
+edges (comparator in reset), was 0.12 to 0.16 % smaller than the model's,
+for C8 to C3 alike (474.909 against 475.499 mV for C8), while the held
+levels after sampling agreed within 0.06 mV. In a conversion every decision
+pulls the comparator's tail up to VDD, and after the falling edge the input
+device of the lower, resting plate holds it (0.27 to 0.30 V with that plate
+at 0.04 V), so the stepping plate sees the whole gate-source capacitance of
+its own input device, about 2 fF. The front end held the clock low and
+stepped both plates together, so the tail followed them and hid that
+capacitance. A short bench with both halves and the comparator gave the
+converter's steps within 0.004 % when clocked as a conversion with only one
+plate stepping, and the front end's steps when both stepped with the clock
+low. The drivers, the comparator's load, the settling time (155 against
+205 ns) and the length of the decision phase each moved the steps by under
+0.003 %.
+
+The front end now steps C8 to C5 again at the end of its deck, one half at
+a time with the other resting at 0 V and the stepping half sampled at
+1.0 V, with the comparator deciding for 30 ns before each step, the step at
+the falling edge and the read 3 ns before the next rising edge; the bits go
+down from C8 to C5 and back up in reverse, so that droop cancels in the mean.
+The plain bits (3 % of the range) and the trim ranges keep the steps with
+the clock low, since a trim range is a difference of two steps in the same
+state. The model's steps of C8 to C5 then match the transistors within
+0.02 % at tt and ss_cold and 0.09 % at ff_hot (C6, where droop adds
+0.1 mV), and its codes for the eight inputs equal the transistors' at tt
+and ss_cold (a scratch comparison of the nominal convert runs' waves). The
+front end's array deck takes about 40 s in place of 18 s.
+
+Where the moving plate ends below the resting one the tail follows the
+moving plate again, and the transistors' steps are then about 0.1 % larger
+than the model's; a model with one charge per bit cannot hold both cases.
+
+Eight inputs at ff_hot
+----------------------
+
+At ff_hot the fit of the eight inputs was 0.80 LSB with the fixed inputs
+and 0.72 LSB with eight inputs drawn from seed 1 (``make convert-random``),
+with the leaf schematics and the drawn array, against 0.32 LSB at tt. No
+decision went against the sign of the top plates in either run
+(``benches/decisions.py`` on the runs' waves), and the first conversion
+after reset lay on the line, so decision residues and reset were ruled out.
+The top-plate difference before each decision was then compared with the
+charge model's prediction for the same switched bits (a scratch script).
+At tt the difference from the model builds up over the large bits, which is
+the gain mismatch above, and stays flat afterwards. At ff_hot it changed
+again from the sixth state on, by -0.55 LSB in the conversion whose next
+input lay 1.84 V below, +0.57 LSB where it lay 1.58 V above, and in
+proportion for the others. The bench applied each input six periods before
+its sample, which is in the middle of the conversion before, and at 85 C
+the off sample switches carry a leakage that follows their input, so the
+next input moved the held charge of the present one.
+
+The convert bench now applies each input as its own tracking starts, so
+every input is constant through its conversion, as a DC input is. With
+that change, the gain fix above and the drawn comparator and switch, the
+fit at ff_hot is 0.54 LSB (the fresh-clone CI run below), against 0.32 and
+0.49 LSB at tt and ss_cold. An input that moves while the switches hold still moves the
+held level, by about 0.3 LSB per volt of change during the second half of a
+conversion at ff_hot and by the switch's 0.11 % of capacitive coupling at
+every corner; the datasheet states it.
 
 Trim procedure
 --------------
@@ -508,29 +765,58 @@ edge as the input where half the conversions of the ramp fall below that
 code, and fits offset, gain and the 18 capacitor weights to the edges by
 least squares, since each edge is a signed sum of weights (the edge into
 code c adds C(k-1) of the P half for every set bit k above the lowest set
-bit of c and subtracts C(k-1) of the N half for every clear one). The weight
-errors are taken against the array's average unit rather than against C4 to
-C0 alone, because the 62 units of those five capacitors carry 0.11 % of
-mismatch (1 sigma) of their own, which would move C8's target by 0.28 LSB.
-The search starts at code 8, moves each capacitor at least three codes
+bit of c and subtracts C(k-1) of the N half for every clear one). Each
+trimmed capacitor is then compared with its carry target, the weight that
+makes the code at its carry one LSB wide: that code is as wide as the
+capacitor less every lower capacitor of the other half, so the target of C5
+is one LSB plus the other half's C4 to C0, and each higher target adds the
+other half's lower targets. The targets depend on no trim code, so each
+error moves with its own capacitor's code alone, and when every error is
+zero every carry code is one LSB wide. The search starts at code 8, moves each capacitor at least three codes
 against its error on the second capture so that the step per code is
 measured rather than assumed, and then takes the code of least estimated
 error, keeping the present code unless another is better by half a step.
 It stops when a capture confirms its codes, and fails after six captures.
 
+The first version of the search took each error against the array's
+average unit at code 8. The untrimmed C4 to C0 of each half carry their own
+mismatch (0.16 % of their 31 units at 1 sigma), which the carries see but
+the average does not, so on a die whose lower bits were off the search set
+C8 up to 0.4 LSB wrong. A fresh-clone CI run with the procedure in the model
+bench found one such die: ss_cold sample 3 chose C8 of the P half at code 2
+for DNL 0.606 LSB at code 512, against 0.343 LSB untrimmed, and failed
+dnl_trimmed. A search on the measured DNL at each carry code instead gave
+0.378 LSB on that die, but the width of a single code from a capture of two
+conversions per step varies by about 0.1 LSB from one capture to the next,
+and a synthetic die with comparator noise then never confirmed its codes.
+The carry targets from the fitted weights above gave 0.475 LSB on that die
+and converge like the first version.
+
 The model bench and the procedure share ``python/comet_sar/linearity.py``
-(averages, line fit, INL, code edges and DNL), not their searches. The model
-bench's search runs inside the model by bisection of code edges, because a
-ramp per trial would cost about 40 s of simulation each.
+(averages, line fit, INL, code edges, DNL and the weight fit). The model
+bench takes its trim codes from the procedure's search (real-number model,
+above).
 
 The tests (``tests/test_trim.py`` and ``tests/test_linearity.py``) build
 synthetic transfers from the same edge equations: dice with known weight
 errors and trim steps of 0.075, 0.10 and 0.13 LSB per code, where every code
-found must lie within one of the known one (and at least 11 of 12 random dice
+found must lie within one of the code of least carry error, which the test
+computes from the die's own weights (and at least 11 of 12 random dice
 must), an MSB error of opposite sign on the two halves, known missing codes
-(255 and 767), and truncated, cut and garbled captures, which must fail with
-the file and line. A copy of the procedure with the correction's sign turned
-fails the search tests. No case is listed as a miss.
+(255 and 767), dice that drift between captures, and truncated, cut and
+garbled captures, which must fail with the file and line. A copy of the
+procedure with the correction's sign turned fails the search tests. No case
+is listed as a miss. With the carry targets, the die that drifts by 0.1 LSB
+per capture, which the first version refused after six captures without
+convergence, is refused on its step instead, because the drift follows the
+codes down; a die drifting by 0.08 LSB per capture keeps that first
+refusal.
+
+In CI the captures hold two conversions per step. With the recommended
+eight (``make trim-ramp``, the five samples at tt, after the change to carry
+targets) every search took three captures and dnl_trimmed was 0.117 to
+0.211 LSB, against 0.118 to 0.211 LSB with two conversions per step
+(``signoff sim signoff/comet_sar.toml model --corner tt --samples 5``).
 
 ``make trim-demo`` runs the search with the model as the tester's device
 (``model/capture.py`` converts the recommended ramp, 7,601 steps of 0.25 mV
@@ -740,6 +1026,55 @@ Power-up
    RST_N (+0.3 V) is valid at 12.5 us with code 673, the code that the
    convert runs give for that input at tt. The run took 7.9 CPU minutes.
 
+Power by supply
+---------------
+
+sar_ctrl has its own supply pin VDDD, at the same voltage as VDD, so the
+convert bench reads the logic apart from the comparator. VDD then feeds
+only the comparator and the sample switches' wells, VDDD the logic with its
+clock and the TRACK, SW and DOUT drivers, and VREF the bottom plates through
+the plate and trim drivers. Idle power is read by ``make power-split``
+(``benches/power_split.sp``): the whole converter is clocked four periods
+after reset, so that every latch has been set, and then the clock stops low
+with the comparator in reset and the DAC static.
+
+.. list-table:: Active power from the convert runs of a fresh-clone CI run (``signoff run signoff/comet_sar.toml``, drawn array, comparator and switch), idle power from ``make power-split`` (leaf schematics with the drawn array)
+   :header-rows: 1
+
+   * - Supply
+     - tt, active / idle (uW)
+     - ss_cold, active / idle (uW)
+     - ff_hot, active / idle (uW)
+   * - VDD, comparator
+     - 0.493 / 0.001
+     - 0.353 / 0.000
+     - 0.705 / 0.020
+   * - VDDD, sar_ctrl
+     - 2.441 / 0.023
+     - 1.760 / 0.001
+     - 5.494 / 1.350
+   * - VREF, DAC and drivers
+     - 0.857 / 0.000
+     - 0.871 / 0.000
+     - 0.861 / 0.015
+   * - Total
+     - 3.790
+     - 2.984
+     - 7.060
+
+The comparator's share is close to its energy per decision on the
+schematic (206 to 228 fJ at tt, ten decisions per conversion, 0.44 uW); the
+drawn cell's wiring adds about 10 %. It grows at ff_hot by 43 %, of which
+the square of the supply gives 21 % and the rest the faster edges and
+leakage. The DAC's power is the charge of the
+switched bottom plates and of the trim groups at VREF, which is the same at
+every corner to within 2 %. The sample switches draw no supply current but
+through their gates, which sar_ctrl drives, about 4 fF per half or 1 nW.
+sar_ctrl takes two thirds of the total. At ff_hot its power more than
+doubles: the supply adds 21 % to its switching power, and its leakage alone
+is 1.35 uW with the clock stopped, against 0.023 uW at tt. VDD power, which
+earlier included the logic, doubled at ff_hot for that reason.
+
 CPU time
 --------
 
@@ -832,6 +1167,115 @@ which the two runs before the limit differed, so a slow day may still come
 near the budget. On 2 cores the same work would need 108 to 112 minutes if
 both cores stayed busy throughout, inside the 120 minutes of a CI run but
 with little room.
+
+.. list-table:: ``bash .ci/run`` on a fresh clone of the design with the drawn comparator and sample switch and the tester's trim search, empty HOME, 8 cores, nothing else running
+   :header-rows: 1
+
+   * - Work
+     - Figure
+   * - whole CI run
+     - 54.4 minutes, 289.7 CPU minutes (``/usr/bin/time``). SIGNOFF PASS
+       for cdac_half, cdac_xtalk, comparator and sample_switch; comet_sar
+       failed dnl_trimmed at one of 15 runs (0.606 LSB), which the carry
+       targets of the trim search then mended (trim procedure), and with it
+       the trim_reset_track fault, whose clean copy failed
+   * - comet_sar spec
+     - 2,100 s of wall time. The six convert runs took 1,944 to 2,042 s of
+       transient analysis (32.4 to 34.0 CPU minutes, 201 in all) with
+       142,840 to 146,166 Newton iterations each. The 15 model runs took
+       105 to 178 s each (36.5 CPU minutes), of which the front end takes
+       about 60 s and the second front end at 1.2 V and 27 C another 45 s
+       at ss_cold and ff_hot
+   * - comet_sar faults
+     - 1,036 s of wall time, most of it the 15 model runs of
+       trim_reset_track
+   * - comparator
+     - 3.5 minutes, 11 CPU minutes with the 0.05 ns decision bench; the
+       0.1 ns bench halves its share
+
+The plan allows 200 CPU minutes, so that a 2-core machine closes within
+the 120 minutes of a CI run. The six convert runs alone take about that,
+and on 2 cores this CI would need about 145 minutes. The budget is missed
+and stands in ``signoff/pending``. The convert run's cost is device
+evaluation at every time point, most of it in sar_ctrl's cells; the step
+limit, which takes half of its points, cannot leave any edge without the
+convergence stop coming back (below), and the bench already spans the
+fewest periods that eight conversions need. What is left to try is fewer
+registers in sar_ctrl, fewer front-end runs in the model bench, and a
+cheaper trim fault.
+
+Profile of a convert run
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+One convert run at tt was profiled with ``rusage all`` at its end and the
+time points of its own waves (``signoff sim signoff/comet_sar.toml convert
+--corner tt --samples 0``, leaf schematics with the drawn array, the eight
+inputs to +-0.92 V, four other runs beside it on 8 cores).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Figure
+   * - Transient analysis
+     - 1,726 s, of which device evaluation (matrix load) 1,518 s (88 %),
+       factorization 115 s (6.7 %), solution 32 s (1.9 %) and truncation
+       error 38 s (2.2 %)
+   * - Equations
+     - 7,262
+   * - Newton iterations
+     - 145,240, 3.45 per time point tried, 10.5 ms of device evaluation
+       each
+   * - Time points
+     - 42,087 tried, 32,095 accepted, 9,992 rejected (24 %)
+   * - Accepted points 0.3 to 10 ns after a rising clock edge (step limit)
+     - 48.6 %
+   * - Accepted points in the first 2 ns after a falling edge (registers,
+       drivers, DAC)
+     - 21.3 %
+   * - Accepted points 10 to 30 ns after a rising edge, 2 to 30 ns after a
+       falling edge
+     - 9.3 % and 7.7 %
+   * - Accepted points on the quiet rest of each half period (10 ns steps)
+     - 11.9 %
+
+Every state of the frame takes 2,300 to 2,900 accepted points, so no phase
+of the conversion stands out. Device evaluation is where the time goes, and
+1,406 of the about 1,700 devices are the synthesized sar_ctrl. ngspice
+counts points rejected for truncation error and for Newton failure
+together and does not split them by phase. Two-conversion runs with
+``itl4`` at 3, 10 and 40 gave the same iteration and rejection counts,
+which suggests that the option does not reach this transient, so the
+split was not measured. The runs at ss_cold and ff_hot gave 148,030 and
+146,813 iterations and 10,172 and 9,759 rejected points.
+
+Three savings were tried on the same six runs, each against the runs
+before it:
+
+* The step limit ended as soon as the comparator's latch nodes had split by
+  0.7 VDD, instead of 10 ns after the edge. The codes of the three nominal
+  runs were unchanged, but the accepted points fell by only 1.8 % at tt
+  and the Newton iterations moved by -2.3 %, +2.3 % and -6.1 % at tt,
+  ss_cold and ff_hot. In the converter the latch splits 3.5 to 5.3 ns
+  after the edge, and sar_ctrl's response to the new decision keeps the
+  steps short after it. Not taken, because it also tied the bench to the
+  comparator's inner nets.
+* The step limit was switched on only where the comparator's inputs lay
+  within 20 mV, and at every edge of the track and VALID states.
+  ``decision_step`` decided right at every corner, also at 25 and 50 mV
+  without the limit, but the convert run at ss_cold stopped with
+  "timestep too small" at 10.63 us, at a comparator edge without the limit,
+  the convergence stop of the notes below. Not taken.
+* The decision bench takes a largest step of 0.1 ns in place of 0.05 ns.
+  Its decision times moved by at most 0.03 ns at the three corners and both
+  common modes (``signoff sim signoff/comparator.toml compare``), and a run
+  costs 29 s in place of 54 s. Taken.
+
+The model runs in Icarus and took about 1.1 ms per conversion. It now
+keeps each bit's charge with its set trim groups summed, renewed when the
+trim changes, in place of summing the groups at every settle. A ramp of
+6,002 conversions gave the same codes and took 5.3 to 6.2 s against 7.9 to
+9.2 s (four runs side by side with other work).
 
 Failures and fixes
 ------------------

@@ -293,3 +293,193 @@ R9 to R17 were added.
        seeds 1 to 3 at tt against the 2 LSB row (stand-in figures, design
        notes). Earlier runs without the grid gave 0.98, 1.23 and 1.04 LSB on
        the wire-load estimates.
+
+The landed converter, which met every row, was reviewed again, and the plan
+to draw the rest of the macro was read by one more reviewer (R18 to R29).
+R25, and the parts of R26 and R29 that concern the top level, belong to the
+whole macro, which is not drawn yet; their rows say what has been done.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 24 17 18
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+     - Result
+   * - R18
+     - dnl_trimmed was judged at codes that the model bench's own carry
+       search chose, while the tester's procedure chose other codes on the
+       same die, so the row signed off a trim that no tester runs.
+     - high
+     - The model bench runs the procedure's search (``comet_sar.trim``) with
+       the model of the die as its device, at 1.2 V and 27 C with noise, and
+       holds the codes it chooses at the corner.
+     - dnl_trimmed over the 15 model runs; the trim_reset_track fault.
+     - With the search's first target, the array's average unit, a
+       fresh-clone CI run missed dnl_trimmed at ss_cold sample 3 (0.606 LSB,
+       one of 15), because the average unit carries the untrimmed bits'
+       own mismatch into C8 (design notes, trim procedure). The search now
+       aims each capacitor at its carry target, and ``signoff sim
+       signoff/comet_sar.toml model --corner tt,ss_cold,ff_hot --samples 5``
+       gives 0.12 to 0.21, 0.11 to 0.47 and 0.14 to 0.21 LSB. On the
+       trim_reset_track copy the search refuses the die ("the trim barely
+       moves the weights") after two captures, and dnl_trimmed is 2.25 LSB
+       at tt at the codes of the last capture, so the row itself fails.
+   * - R19
+     - The eight DC inputs spanned +-0.7 V of the +-0.95 V full scale, so no
+       row saw the outer quarter of the range.
+     - high
+     - The inputs are +-0.13, +-0.39, +-0.66 and +-0.92 V differential.
+     - dc_inputs, dc_inputs_tt and agreement at every corner.
+     - dc_inputs 0.32, 0.49 and 0.54 LSB at tt, ss_cold and ff_hot
+       (limit 3), dc_inputs_tt 0.58, 0.40 and 0.40 LSB (limit 2), agreement
+       0, 1 and 1 LSB (limit 1), all met in the CI run of this design. The
+       end codes are 15 to 1008 at tt and 12 to 1011 at ff_hot.
+   * - R20
+     - The model's INL after trim reached 0.73 to 1.06 LSB in the outer 40
+       codes, with the cause unknown, and the notes claimed the switch's
+       injection was flat "over the input range" from three mid-rail steps.
+     - high
+     - Cause found in the front end's charge sweep, which started at the
+       bottom of its grid and lost part of the first step; at ff_hot the
+       sweep also drew the off switch's leakage. The sweep now starts below
+       the grid and runs up and back down, so both cancel (design notes,
+       charge sweep). The notes now state what was measured.
+     - ``sample_switch`` bench from 0 V to 1.0 V at every corner; the charge
+       table of a sweep from -0.1 V; the transistors against the model at
+       +-0.92 V; the model's INL after trim at the three corners.
+     - The charge table from -0.1 V is flat to 0.1 % at every
+       corner, and the model's INL from the code edges at code 8 fell from
+       0.79 to 0.23 LSB at tt. The switch's differential held error after a
+       line fit is at most 0.052 LSB at every corner and at ss with 85 C
+       (budget 0.2). At +-0.92 V the model's codes equal the transistors'
+       at tt (15 and 1008) and are 1 code apart at ss_cold and ff_hot. INL
+       after trim on the model over the whole range is 0.19 to 0.28, 0.18
+       to 0.49 and 0.19 to 0.24 LSB at tt, ss_cold and ff_hot, inside the
+       0.5 LSB aim.
+   * - R21
+     - The procedure's INL (averaged code less the fitted line) reads about
+       0.5 LSB on a noiseless ideal die, because it holds the quantization.
+     - low
+     - Kept as the specification defines it; INL from the code edges is
+       added to the analysis and the result file, and the datasheet says
+       which is which.
+     - ``tests/test_trim.py`` and ``tests/test_linearity.py`` on noiseless
+       ideal captures and a known bow.
+     - On a noiseless ideal die the averaged-code INL is 0.5 LSB within 0.06
+       and the edge INL under 0.1 LSB; a parabola of known height gives two
+       thirds of it at the ends, in both signs. The analysis prints both
+       (``inl`` and ``edge inl``) and the result file holds
+       ``inl_edges_lsb``.
+   * - R22
+     - sar_ctrl and the comparator shared VDD, so VDD power (2.90 uW at tt,
+       doubling at ff_hot) could not be split.
+     - medium
+     - sar_ctrl has its own pin VDDD at the same voltage; convert prints
+       vddd_power_uw beside vdd_power_uw and vref_power_uw.
+     - Power by supply at the three corners, active from convert and idle
+       from ``make power-split``.
+     - VDD 0.49, 0.35 and 0.70 uW, VDDD 2.44, 1.76 and 5.49 uW, VREF
+       0.86, 0.87 and 0.86 uW at tt, ss_cold and ff_hot (CI run). With the
+       clock stopped sar_ctrl leaks 0.023 uW at tt and 1.35 uW at ff_hot,
+       which with the supply's square is why its power more than doubles
+       there; the comparator grows by 43 % (design notes, power by supply).
+   * - R23
+     - The leaf schematics were grids of devices joined by labels, with no
+       wires.
+     - medium
+     - The five cells are drawn with wires, inputs left, outputs right,
+       supplies at top and bottom, the size reasons beside the devices.
+     - The netlists before and after compared device by device (name,
+       nets in order, model and w, l, ng, m) with the same ``.subckt`` line.
+     - All five netlists hold the same devices on the same nets. Those of
+       comparator, plate_driver, trim_driver and trim_reset are
+       byte-identical to the netlists before, and that of sample_switch
+       differs only in its path comment.
+   * - R24
+     - The layout plot had no scale, no legend and no map of the bits.
+     - low
+     - ``doc/plots/plot_layout.py`` draws a scale bar and a layer legend,
+       and a second panel colours each unit of cdac_half by its net.
+     - The plot, and its scale checked against the array's drawn width.
+     - ``doc/plots/cdac_half.png``; the 20 um bar and the 95.55 um cell
+       width measure 3.50 pixels per um alike. The same script draws
+       ``comparator.png`` and ``sample_switch.png``.
+   * - R25
+     - Once the top level is drawn and listed, the model's front end, which
+       instantiates comet_sar_half and the comparator, no longer sees the
+       drawn views; 1 fF of top plate moves the end codes by 0.42 code.
+     - high
+     - comet_sar_half is drawn as the cell both decks instantiate, and the
+       top level's routes reach both through one wire-load file; the model
+       prints its gain against the convert fit. This belongs to the whole
+       macro, which is not drawn yet.
+     - agreement at +-0.92 V at every corner; the model's gain against the
+       transistors'.
+     - Partly done. The comparator and the sample switch are drawn
+       and listed in comet_sar.toml, so the converter and the front end
+       both simulate them extracted. The model's gain now matches the
+       transistors' within 0.02 % at tt and ss_cold (design notes, model
+       gain), and agreement is 0, 1 and 1 LSB at +-0.92 V. comet_sar_half,
+       the top level's wire-load file and the gain print belong to the
+       whole macro and are not built yet.
+   * - R26
+     - The shipped procedure's captures cost 2 to 3 CPU minutes per model
+       run and again in the trim fault, which takes CI past its budget, and
+       a convert run costs more than planned.
+     - high
+     - CI's captures take two conversions per step, and ``make trim-ramp``
+       runs the recommended eight; a convert run was profiled and the
+       savings that keep its codes were taken. The top level's part belongs
+       to the whole macro.
+     - CPU time of every bench from the last CI run.
+     - Not met. The fresh-clone CI run took 289.7 CPU minutes
+       (54.4 minutes on 8 cores) against 200; the six convert runs took
+       201 of them. The profile and the three savings tried are in the
+       design notes (CPU time), the budget stands in signoff/pending, and
+       ``make trim-ramp`` gives dnl_trimmed 0.12 to 0.21 LSB at tt with 8
+       conversions per step.
+   * - R27
+     - The switch settles in 8.05 time constants at ss_cold against the 6.42
+       that 1/4 LSB needs, so a narrower gate would leave 2.7 LSB.
+     - high
+     - The gate keeps its width; dummies would be the means if injection
+       had to fall. The held-level budget of 0.2 LSB is the residual after
+       a line fit over +-0.92 V.
+     - ``sample_switch`` bench at every corner and at ss with 1.08 V and
+       85 C, on the drawn and extracted switch.
+     - Settling 0.049 LSB at ss_cold (limit 0.25), held_error at most 0.052
+       LSB (0.2), both rows of ``signoff/sample_switch.toml`` met on the
+       extracted cell (SIGNOFF PASS). No dummy was needed.
+   * - R28
+     - A ten-seed mean cannot resolve 0.2 mV of offset added by the drawing.
+     - medium
+     - The drawing's offset is read with mismatch off, extracted against
+       schematic, by the existing bisection, with the ten-seed sigma of
+       both views beside it.
+     - ``signoff sim signoff/comparator.toml compare_offset --samples 0
+       --at vcm=0.05,0.5`` at three corners, both views.
+     - The drawing adds -0.059 to +0.039 mV against the 0.2 mV budget. The
+       ten-seed sigma is 3.62 and 3.06 mV extracted against 1.88 and 1.74
+       mV schematic, because extraction draws mismatch per finger (design
+       notes, drawn comparator).
+   * - R29
+     - Faults that patch schematics no longer reach rows judged on drawn
+       views; the trim fault's die would be refused, so dnl_trimmed would
+       have no figure; the logic bench runs on the Yosys netlist, not the
+       flow's.
+     - medium
+     - Faults patch the layout script and the schematic alike; a refused
+       die gives dnl_trimmed at its last capture's codes. The flow's
+       netlist in the convert deck and logic bench belongs to the whole
+       macro.
+     - Every fault caught by its row on the drawn view.
+     - comparator_tail_min patches layout/comparator.tcl and the
+       schematic, LVS still matches, and the fault fails decision in
+       comparator.toml and in comet_sar.toml (CI run). trim_reset_track
+       fails dnl_trimmed through a refused die (R18). The flow's netlist in
+       the convert deck and the logic bench belongs to the whole macro and
+       is not done yet.

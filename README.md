@@ -26,42 +26,53 @@ notes. Its table of every row names the run of each figure. In short:
 
 | Row | Limit | Result | View |
 |---|---|---|---|
-| power at tt | at most 20 uW (stretch 8) | 3.80 uW | transistors |
-| eight DC inputs at tt, 3 mismatch samples | within 2 LSB | 0.40, 0.58 and 0.82 LSB | transistors |
-| eight DC inputs at every corner | within 3 LSB | 0.40, 0.31 and 0.46 LSB at tt, ss_cold and ff_hot | transistors |
-| comparator decision at 0.85 mV | within 40 ns | 13.8 ns worst (ss_cold, 0.5 V common mode) | schematic |
+| power at tt | at most 20 uW (stretch 8) | 3.79 uW | transistors |
+| eight DC inputs at tt, 3 mismatch samples | within 2 LSB | 0.58, 0.40 and 0.40 LSB | transistors |
+| eight DC inputs at every corner | within 3 LSB | 0.32, 0.49 and 0.54 LSB at tt, ss_cold and ff_hot | transistors |
+| comparator decision at 0.85 mV | within 40 ns | 15.3 ns worst (ss_cold, 0.5 V common mode) | extracted |
 | top-plate parasitic gain error | at most 10 % | 3.01 to 3.48 % | extracted |
 | top plate moved by a minimum-spaced line | at most 0.2 mV | 0.00027 mV worst | extracted |
-| DNL after trim, 5 samples at each corner | at most 0.6 LSB | 0.11 to 0.21 LSB | model |
-| DNL before trim (printed) | | 0.21 to 0.61 LSB | model |
-| ENOB (stretch) | at least 9.3 bits | 9.67 to 9.75 bits | model |
+| DNL after trim, codes from the tester's search, 5 samples at each corner | at most 0.6 LSB | 0.11 to 0.47 LSB | model |
+| DNL before trim (printed) | | 0.32 to 0.72 LSB | model |
+| ENOB (stretch) | at least 9.3 bits | 9.72 to 9.84 bits | model |
 | raw codes of model and transistors, eight inputs | within 1 LSB | 0, 1 and 1 LSB at tt, ss_cold and ff_hot | model and transistors |
 | logic bench and reset test | no failure, no unknown output | 0 and 0 | Icarus, RTL and gates |
 | route and slack of sar_ctrl | no violation, no negative slack | 0 violations, setup 167.04 ns, hold 0.099 ns | OpenROAD, slow and fast, 5 % derate |
 
-"Transistors" is the whole converter in ngspice on the kit's cards: the leaf
-cells from their xschem schematics, the drawn array extracted, the routes
-around it estimated (`spice/array_routes.spice`), and sar_ctrl as the
-sg13g2_stdcell netlist that Yosys synthesizes. The model is the
-real-number SystemVerilog model (`model/comet_sar_model.sv`), whose
-parameters come from a front-end bench on the same transistors at the same
-corner and mismatch sample. Every row is met by `signoff run` on this
-revision, the model rows by `signoff sim signoff/comet_sar.toml model` at
-each corner. `signoff/pending`, which CI prints, is empty. The last two CI
-runs took 39.5 and 37.6 minutes, 223.9 and 215.4 CPU minutes on 8 cores,
-within the 240 of the plan (design notes, CPU time).
+"Transistors" is the whole converter in ngspice on the kit's cards: the drawn
+array, comparator and sample switches extracted, the drivers from their
+xschem schematics, the routes between the cells estimated
+(`spice/array_routes.spice`), and sar_ctrl as the sg13g2_stdcell netlist that
+Yosys synthesizes, on its own supply pin VDDD. The model is the real-number
+SystemVerilog model (`model/comet_sar_model.sv`), whose parameters come from
+a front-end bench on the same transistors at the same corner and mismatch
+sample, and whose trim codes come from the tester's own search
+(`comet_sar.trim`). The eight inputs span +-0.13 to +-0.92 V, and each is held
+through its own conversion. The transistor rows are from a fresh-clone CI
+run, the model rows from `signoff sim signoff/comet_sar.toml model` at the
+three corners with the trim search as it now stands (datasheet, results).
+The comparator and the sample switch have their own configurations
+(`signoff/comparator.toml`, `signoff/sample_switch.toml`), which end
+SIGNOFF PASS.
+
+`signoff/pending`, which CI prints, holds one item: the CPU budget. A
+fresh-clone CI run took 54.4 minutes and 289.7 CPU minutes on 8 cores against
+the plan's 200, of which the six whole-converter runs took 201 (design notes,
+CPU time). On a 2-core machine it would need about 145 minutes, more than
+the 120 of a CI run.
 
 The convert bench holds the time step near 0.1 ns for 10 ns after each
-rising clock edge (a 400 MHz sine on a separate node, `benches/step_limit.inc`), because with the
-simulator's own steps the latch's regeneration was damped and small residues
-were decided wrongly. It first did this with time points every 100 ps, at
-about 1.2 times the CPU time of a run. With either, the whole-converter runs
-ran through on the kit's cards, where every earlier run had stopped on a NaN
-that the cards reach in the flip-flop cells' gate-current branch (design
-notes). Why they avoid it is not known, and the same limit at the comparator
-edges alone stopped at ff_hot. The stand-in of those runs (`make
-standin-all`, gate current off inside the standard cells only) gave the same
-codes and is kept as a make target outside CI.
+rising clock edge (a 400 MHz sine on a separate node,
+`benches/step_limit.inc`), because with the simulator's own steps the
+latch's regeneration was damped and small residues were decided wrongly. A
+check of every decision against the top plates (`benches/decisions.py`)
+prints beside each run's codes. With the limit the whole-converter runs run
+through on the kit's cards, where earlier runs stopped on a NaN that the
+cards reach in the flip-flop cells' gate-current branch (design notes). Why
+the limit avoids it is not known; the limit switched off at edges where the
+comparator's inputs lay far apart brought the stop back at ss_cold. The
+stand-in of those runs (`make standin-all`, gate current off inside the
+standard cells only) is kept as a make target outside CI.
 
 ![DNL and INL before and after trim](doc/plots/linearity.png)
 
@@ -70,7 +81,12 @@ codes and is kept as a make target outside CI.
 The drawn cdac_half (`python3 doc/plots/plot_layout.py` from the GDS that
 `make layout` writes): the common-centroid main array under its TopMetal1
 straps and spine inside the VSS shield ring, and the four trim islands below
-it.
+it, with each unit coloured by its net on the right.
+
+![drawn comparator](doc/plots/comparator.png)
+
+The drawn comparator: the input pair in two common-centroid rows with
+dummies, the halves mirrored about the vertical axis.
 
 ## Set-up
 
@@ -89,7 +105,7 @@ Build everything from source, run `signoff run` on every configuration in
 
 While designing:
 
-    make convert-tt                 # the whole converter at tt, its codes, power and agreement
+    make convert-tt                 # the whole converter at tt, nominal devices, with its progress once a minute
     make model-samples CORNER=tt    # the model bench with five mismatch samples
     make logic                      # sar_ctrl's testbench on RTL and gates
     make flow                       # sar_ctrl through OpenROAD
@@ -100,8 +116,12 @@ comet_sar.trim search ...` (datasheet, trim). Outside CI, `make crossings`
 runs each block's shortest bench at the corner crossings, `make
 comparator-offset` the comparator's offset over ten mismatch samples, `make
 decision-curve` the decision time at five common modes, `make standin-all`
-the stand-in at the three corners and three seeds, and `make repro-nan` the
-logic-alone reproducer of the convergence stop.
+the stand-in at the three corners and three seeds, `make repro-nan` the
+logic-alone reproducer of the convergence stop, `make convert-random` the
+whole converter at ff_hot on eight inputs drawn from a fixed seed, `make
+trim-ramp` the model bench at tt with the trim search's captures at the
+recommended 8 conversions per step, and `make power-split` the idle power of
+each supply at the three corners.
 
 ## Layout of the repository
 
@@ -109,13 +129,13 @@ logic-alone reproducer of the convergence stop.
 |---|---|
 | xschem | Leaf cells with their symbols |
 | spice | comet_sar, cdac_half, cdac_xtalk and the estimated routes around the array |
-| layout | Magic Tcl scripts of cdac_half and cdac_xtalk |
+| layout | Magic Tcl scripts of cdac_half, cdac_xtalk, comparator and sample_switch |
 | rtl | sar_ctrl |
 | synth | Yosys script and the step that finishes its SPICE netlist |
 | flow | OpenROAD-flow-scripts configuration, constraints and run script of sar_ctrl |
 | model | Real-number model, its testbench, the front-end bench, the model bench and the logic testbench |
-| benches | ngspice decks, the convert bench, the stand-in and the crossings |
+| benches | ngspice decks, the convert bench with its decision check and progress report, the stand-in and the crossings |
 | python | Linearity arithmetic, the fit of the DC conversions, the trim procedure and the ngspice runner |
-| signoff | Configurations, the copies of the locked limits, the pending list |
+| signoff | Configurations, the copies of the locked limits, the sample switch's own limits, the pending list |
 | tests | pytest, with cases/ and faults/ |
 | doc | Datasheet, design review, design notes and plots |
