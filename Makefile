@@ -7,7 +7,7 @@ CELLS := sample_switch comparator plate_driver trim_driver trim_reset
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all netlists synth layout test pytest logic flow model-samples signoff convert-tt convert-random trim-ramp power-split convert-smoke convert-standin standin-all repro-nan crossings comparator-offset decision-curve trim-demo plots clean
+.PHONY: all netlists synth layout test pytest logic flow model-samples signoff convert-tt convert-views convert-random trim-ramp power-split convert-smoke convert-standin standin-all repro-nan crossings comparator-offset decision-curve trim-demo plots clean
 
 all: netlists synth layout
 
@@ -33,7 +33,7 @@ build/layout/cdac_xtalk.gds: layout/cdac_half.tcl
 build/extracted/cdac_half.spice: build/layout/cdac_half.gds spice/cdac_half.spice
 	signoff extract signoff/cdac_half.toml cdac_half
 
-synth: build/synth/sar_ctrl.spice
+synth: build/synth/sar_ctrl.spice build/synth/sar_ctrl_cosim.spice
 
 # yosys abc hangs with a long TMPDIR
 build/synth/sar_ctrl.v: rtl/sar_ctrl.sv synth/synth.tcl
@@ -43,6 +43,10 @@ build/synth/sar_ctrl.v: rtl/sar_ctrl.sv synth/synth.tcl
 # write_spice gives cells read from Liberty their pins in its own order and no supplies
 build/synth/sar_ctrl.spice: build/synth/sar_ctrl.v synth/spice_netlist.py
 	python3 synth/spice_netlist.py build/synth/sar_ctrl_yosys.spice --cells build/synth/sar_ctrl_cells.v -o $@
+
+# the gate core for Icarus and its interface cells, for the convert runs with mismatch
+build/synth/sar_ctrl_cosim.spice: build/synth/sar_ctrl.spice synth/cosim_netlist.py synth/spice_netlist.py
+	python3 synth/cosim_netlist.py $< --core build/synth/sar_ctrl_core.v -o $@
 
 # the README's test command: build from source, sign off every configuration, then the project's tests
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -81,6 +85,17 @@ convert-random: all
 	python3 benches/progress.py --log build/signoff/comet_sar.sim.convert_random/spec/convert_random/ff_hot/convert.log \
 	  --stop-us 39.77 -- signoff sim signoff/comet_sar.toml convert_random --corner ff_hot --samples 0 \
 	  --out build/signoff/comet_sar.sim.convert_random
+
+# the three mismatch samples at tt with sar_ctrl co-simulated and on
+# transistors, codes side by side (the nominal run comes twice, as signoff
+# runs it with any samples)
+VIEWS_OUT := build/convert_views
+
+convert-views: all
+	signoff sim signoff/comet_sar.toml convert convert_transistors --corner tt --samples 3 --out $(VIEWS_OUT)
+	python3 benches/compare_views.py $(foreach sample,1 2 3,\
+	  $(VIEWS_OUT)/spec/convert_transistors/tt_sample_$(sample)/command.log \
+	  $(VIEWS_OUT)/spec/convert/tt_sample_$(sample)/command.log)
 
 # the model bench at tt with its five samples, trim captures at the tester's
 # recommended 8 conversions per step in place of CI's 2

@@ -45,6 +45,8 @@ rinn srcn vinn 1k
 .save v(srcp) v(srcn) v(vdd) v(vddd) v(vref) v(valid) v(clk) v(dout9) v(dout8) v(dout7) v(dout6) v(dout5)
 + v(dout4) v(dout3) v(dout2) v(dout1) v(dout0) i(vvdd) i(vvddd) i(vvref)
 + v(xdut.top_p) v(xdut.top_n) v(xdut.cmp_clk) v(xdut.cmp_p) v(xdut.cmp_n)
+* convert_run.py names the enable of sar_ctrl's clock gate from the cell netlist
+.save v(xdut.xlogic.cmp_clk_enable)
 * the last VALID rises at (12 conversions - 1) periods and is read 100 ns later
 .tran 10n {(12*conversions-0.55)*period}
 
@@ -109,5 +111,6 @@ end
 * simulator effort, for the CPU record (not figures: the names have spaces)
 rusage all
 wrdata convert_waves.txt v(xdut.top_p) v(xdut.top_n) v(xdut.cmp_clk) v(xdut.cmp_p) v(xdut.cmp_n) v(clk) v(valid)
+wrdata clock_gate.txt v(clk) v(xdut.xlogic.cmp_clk_enable) v(xdut.cmp_clk)
 .endc
 .end

@@ -8,7 +8,9 @@ compared.
 
 import argparse
 import os
+import subprocess
 import sys
+from pathlib import Path
 
 import numpy as np
 
@@ -16,16 +18,25 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "python"))
 sys.path.insert(0, os.path.join(ROOT, "model"))
 
+import clock_gate  # noqa: E402
 import decisions  # noqa: E402
 import front_end  # noqa: E402
 from comet_sar import spicerun  # noqa: E402
 from comet_sar.fit import FitError, check_conversions, fit_error_lsb, read_conversions, read_figures  # noqa: E402
 from comet_sar.spicerun import SpiceError  # noqa: E402
+from run_logic import RunError, kit_cells  # noqa: E402
 from run_model import Model, ModelError  # noqa: E402
 
 DECK = "benches/convert.sp"
 TRIM_NOMINAL = 0x8888
 RANDOM_LIMIT_V = 0.92
+CELL_NETLIST = "build/synth/sar_ctrl.spice"
+COSIM_NETLIST = "build/synth/sar_ctrl_cosim.spice"
+COSIM_CORE = "build/synth/sar_ctrl_core.v"
+VIEWS = {
+    "transistors": "sar_ctrl on transistors",
+    "cosim": "sar_ctrl's gates in Icarus through d_cosim, its interface cells on transistors",
+}
 
 
 def random_inputs(seed, count=8):
@@ -34,9 +45,33 @@ def random_inputs(seed, count=8):
     return {f"d{index + 1}": f"{value:.6f}" for index, value in enumerate(values)}
 
 
-def transistor_run(folder, corner, conversions, inputs=None):
+def compile_core(folder):
+    """The gate core as a vvp image in the run folder, where d_cosim looks for it."""
+    image = os.path.join(folder, "sar_ctrl_core.vvp")
+    sources = [os.path.join(ROOT, COSIM_CORE)] + [str(path) for path in kit_cells(Path(folder))]
+    command = ["iverilog", "-g2012", "-s", "sar_ctrl_core", "-o", image] + sources
+    result = subprocess.run(command, capture_output=True, text=True)
+    if result.returncode != 0 or not os.path.exists(image):
+        raise SpiceError(f"iverilog failed on the gate core: {result.stderr.strip()}")
+
+
+def logic_view(body, view, folder):
+    """Deck lines with sar_ctrl's netlist of the view, the core compiled where it is needed."""
+    if view == "transistors":
+        return body
+    compile_core(folder)
+    target = os.path.join(ROOT, CELL_NETLIST)
+    lines = [line.replace(target, os.path.join(ROOT, COSIM_NETLIST)) if line.split()[1:] == [target] else line
+             for line in body]
+    if lines == body:
+        raise SpiceError(f"the deck does not include {CELL_NETLIST}")
+    return lines
+
+
+def transistor_run(folder, corner, conversions, view, inputs=None):
     header = spicerun.header_at(corner["header"])
     body = spicerun.deck_body(DECK, dict(inputs or {}, conversions=conversions))
+    body = clock_gate.name_enable(logic_view(body, view, folder), os.path.join(ROOT, CELL_NETLIST))
     log = spicerun.run_deck(folder, "convert", "comet_sar converting eight DC inputs", header,
                             [corner["netlist"], spicerun.stdcell_netlist()], body, progress=True)
     figures = read_figures(log.splitlines())
@@ -68,14 +103,18 @@ def main(argv):
                         help="fewer conversions give codes and power but no fit")
     parser.add_argument("--random", type=int, metavar="SEED",
                         help="inputs drawn over +-0.92 V from this seed in place of the eight fixed ones")
+    parser.add_argument("--logic", choices=("auto",) + tuple(VIEWS), default="auto",
+                        help="view of sar_ctrl; auto takes transistors at a nominal run and cosim with mismatch")
     args = parser.parse_args(argv)
     try:
         corner = spicerun.corner_environment()
         folder = corner["dir"]
         where = f"corner {corner['corner']}, sample {corner['seed'] or 'nominal'}"
+        view = args.logic if args.logic != "auto" else ("cosim" if corner["seed"] else "transistors")
         drawn = random_inputs(args.random) if args.random is not None else None
-        inputs, codes, figures = transistor_run(folder, corner, args.conversions, drawn)
+        inputs, codes, figures = transistor_run(folder, corner, args.conversions, view, drawn)
         checked = decisions.report(os.path.join(folder, "convert_waves.txt"))
+        gate = clock_gate.report(os.path.join(folder, "clock_gate.txt"))
         if args.conversions == 8:
             error = fit_error_lsb(inputs, codes)
         else:
@@ -84,11 +123,12 @@ def main(argv):
         modelled = None
         if not corner["seed"]:
             modelled, front = model_codes(folder, corner, inputs)
-    except (SpiceError, ModelError, FitError, OSError, ValueError) as problem:
+    except (SpiceError, ModelError, FitError, RunError, OSError, ValueError) as problem:
         print(f"convert: {problem}", file=sys.stderr)
         return 1
 
-    print(f"# {where}: whole converter on transistors, extracted array, synthesized logic")
+    print(f"# {where}: analog blocks on transistors, drawn cells extracted, {VIEWS[view]}")
+    print(f"# logic view: {view}")
     if drawn:
         print(f"# inputs drawn from seed {args.random}")
     for index, (vin, code) in enumerate(zip(inputs, codes)):
@@ -98,8 +138,20 @@ def main(argv):
         print(line)
     for line in checked:
         print(line)
-    for name in ("power_uw", "vdd_power_uw", "vddd_power_uw", "vref_power_uw"):
-        print(f"{name} = {figures[name]:.4f}")
+    if view == "transistors":
+        for line in gate:
+            print(line)
+    else:
+        # the enable leaves the core after its fixed output delay, so this is no margin of the logic
+        print(gate[0].replace("# CMP_CLK gate:", "# CMP_CLK gate, enable from the core's fixed delay:"))
+    if view == "transistors":
+        for name in ("power_uw", "vdd_power_uw", "vddd_power_uw", "vref_power_uw"):
+            print(f"{name} = {figures[name]:.4f}")
+    else:
+        # VDDD feeds only the interface cells here, so no total is printed
+        for name in ("vdd_power_uw", "vref_power_uw"):
+            print(f"{name} = {figures[name]:.4f}")
+        print(f"# VDDD {figures['vddd_power_uw']:.4f} uW in the interface cells alone; no power total with the core in Icarus")
     if error is not None:
         print(f"fit_error_lsb = {error:.4f}")
     else:

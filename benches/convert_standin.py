@@ -21,7 +21,9 @@ import tomllib
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "python"))
+sys.path.insert(0, os.path.join(ROOT, "benches"))
 
+import clock_gate  # noqa: E402
 from comet_sar.fit import FitError, check_conversions, fit_error_lsb, read_conversions, read_figures  # noqa: E402
 from comet_sar.spicerun import SpiceError, deck_body, kit_folder, write_spiceinit  # noqa: E402
 
@@ -158,7 +160,8 @@ def write_run(folder, copies, kit, corner, options, args, overrides):
     if not os.path.exists(array):
         raise StandInError(f"{array} is missing; run make build/extracted/cdac_half.spice")
     lines.append(f".include {array}")
-    lines += deck_body(args.deck, overrides)
+    lines += clock_gate.name_enable(deck_body(args.deck, overrides),
+                                    os.path.join(ROOT, "build", "synth", "sar_ctrl.spice"))
     with open(os.path.join(folder, "run.sp"), "w") as handle:
         handle.write("\n".join(lines) + "\n")
 
