@@ -275,6 +275,28 @@ tt, ss_cold and ff_hot over the whole range, and 0.33 to 0.61 LSB at code
      - 0.87
      - 0.86
 
+The comparator's input offset is that of the drawn cell. Its sigma over ten
+mismatch samples at tt (``make comparator-offset`` on the extracted
+comparator) is given below with the schematic's beside it. The drawn input
+pair has eight 2 um fingers, each of which the kit's statistical model
+treats as its own device, so the extracted cell draws more width mismatch
+than the schematic's two devices of four fingers. The trim does not remove
+this offset, and the converter's offset is removed with its gain in the
+eight-input fit.
+
+.. list-table:: Comparator offset, 10 mismatch samples at tt
+   :header-rows: 1
+
+   * - Common mode
+     - Sigma, extracted (product)
+     - Sigma, schematic
+   * - 0.05 V
+     - 3.62 mV
+     - 1.88 mV
+   * - 0.5 V
+     - 3.06 mV
+     - 1.74 mV
+
 Curves
 ------
 

@@ -103,7 +103,7 @@ property FIXED_BBOX [format "0 0 %.3f %.3f" $width $height]
 select top cell
 file mkdir build/layout
 cd build/layout
-writeall force
+writeall force sample_switch sample_switch_nmos sample_switch_pmos
 gds write sample_switch
 cd ../..
 quit -noprompt
