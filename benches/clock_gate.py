@@ -7,7 +7,6 @@ supply. A negative
 or vanishing margin lets CMP_CLK glitch.
 """
 
-import argparse
 import os
 import sys
 
@@ -90,19 +89,3 @@ def report(path):
             f"cmp_clk_margin_ns = {worst[2] * 1e9:.4f}",
             f"cmp_clk_runt_v = {runt:.4f}"]
 
-
-def main(argv):
-    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
-    parser.add_argument("waves", help="clock_gate.txt of a convert run: CLK, the enable and CMP_CLK")
-    args = parser.parse_args(argv)
-    try:
-        lines = report(args.waves)
-    except SpiceError as error:
-        print(f"clock_gate: {error}", file=sys.stderr)
-        return 1
-    print("\n".join(lines))
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main(sys.argv[1:]))

@@ -129,7 +129,10 @@ Every row of the specification, with its figure and the run that made it.
 "Transistors" is the whole converter in ngspice on the kit's cards: the
 drawn array, comparator and sample switches extracted, the drivers from
 their schematics, the routes between the cells estimated, and the
-synthesized logic. "Model" is the real-number model with parameters from
+synthesized logic, on transistors in the nominal runs and with its gates
+co-simulated in Icarus in the three mismatch runs at tt, where the cells on
+CMP_P, CMP_N and CMP_CLK and a kit driver at each output stay on
+transistors. "Model" is the real-number model with parameters from
 the front-end bench on the same transistors at the same corner and sample.
 The transistor rows are from a fresh-clone CI run (``signoff run
 signoff/comet_sar.toml``), and the model rows from ``signoff sim
@@ -158,10 +161,16 @@ array's average unit as its target (design notes, trim procedure).
      - 0.58, 0.40 and 0.40 LSB
      - tt, mismatch samples 1 to 3
      - convert
-     - transistors
+     - transistors, sar_ctrl co-simulated
    * - Eight DC inputs, error after offset and gain are removed
      - within 3 LSB
      - 0.32, 0.49 and 0.54 LSB
+     - tt, ss_cold, ff_hot
+     - convert
+     - transistors
+   * - CMP_CLK gate's enable after the CLK fall (the project's row)
+     - at least 0 ns
+     - 0.69, 1.11 and 0.47 ns at tt, ss_cold and ff_hot
      - tt, ss_cold, ff_hot
      - convert
      - transistors

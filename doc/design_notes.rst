@@ -1277,6 +1277,123 @@ trim changes, in place of summing the groups at every settle. A ramp of
 6,002 conversions gave the same codes and took 5.3 to 6.2 s against 7.9 to
 9.2 s (four runs side by side with other work).
 
+sar_ctrl co-simulated in the mismatch runs
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The three convert runs with mismatch at tt run sar_ctrl's synthesized gates
+in Icarus through ngspice's d_cosim, and every analog block stays on
+transistors. ``synth/cosim_netlist.py`` splits the cell netlist that the
+other runs simulate. The cells that load CMP_P and CMP_N (a nor2b and a
+nand2b), the and2 that drives CMP_CLK and the inverter that drives TRACK
+stay on transistors, from the kit's cards. The 30 outputs that a flip-flop
+drives (SWP, SWN, DOUT, VALID and TRACK_B) each get an sg13g2_buf_1, whose
+output stage is that of sg13g2_dfrbpq_1 (0.74 um NMOS, 1.12 um PMOS), so
+the drivers, switches and comparator see the edges of a kit cell. The other
+119 cells (the 30 flip-flops and 89 gates) are the core, with one input
+vector of 4 bits and one output vector of 31. The bridges switch at half
+VDDD with 1 ps of delay. The nominal runs at tt, ss_cold and ff_hot keep
+sar_ctrl on transistors, because power is specified with the logic on
+transistors and these runs are the only simulation of the CMP_CLK gate and
+of the real drivers at the corner extremes.
+
+The core has an output delay of 0.5 ns. A first logic-only deck put both
+views side by side for 11 us with CMP_P and CMP_N toggling. With no delay
+of its own, every output of the core led the transistor netlist's by 0.50 to
+0.54 ns (the flip-flops' clock-to-output time less the buffer's), and its
+CMP_CLK enable changed at the instant that CLK crossed half VDDD, so the
+clock gate had no margin at all, while the transistor netlist gives it 0.69
+to 0.79 ns at tt. The functions agreed at every edge, and CMP_CLK's edges
+were equal within 10 ps, since the gate is on transistors in both. The
+0.5 ns delay leaves the co-simulated enable 0.51 ns after the CLK fall.
+
+.. list-table:: The three mismatch samples at tt both ways (``signoff sim signoff/comet_sar.toml convert --corner tt --samples 3``, sar_ctrl on transistors at 83296f9, co-simulated at 784f34b, eight runs side by side on 8 cores)
+   :header-rows: 1
+
+   * - Sample
+     - Codes, sar_ctrl on transistors
+     - Codes, co-simulated
+     - Fit (LSB), both
+     - Decisions against the plates, both
+   * - 1
+     - 440 720 154 1007 14 866 300 580
+     - the same
+     - 0.5822
+     - 10 of 80, none undecided
+   * - 2
+     - 443 724 157 1010 17 869 303 583
+     - the same
+     - 0.3958
+     - 12 of 80, none undecided
+   * - 3
+     - 440 720 154 1006 13 866 299 580
+     - the same
+     - 0.3958
+     - 12 of 80, none undecided
+
+All 24 codes are equal. The decisions that went against the plates are the
+same ones in both views, with residues that differ by at most 0.02 mV
+(0.01 LSB). Within each sample their residues share one sign, as the
+comparator's offset gives, up to 2.4, 3.1 and 3.0 mV. ``make convert-views`` runs the comparison again and prints it
+(``benches/compare_views.py``).
+
+.. list-table:: Cost of one mismatch run, from ``rusage all`` in the runs above
+   :header-rows: 1
+
+   * - Quantity
+     - sar_ctrl on transistors
+     - Co-simulated
+   * - Transient analysis
+     - 1,558 to 1,638 s
+     - 478 to 489 s
+   * - Equations
+     - 7,304
+     - 2,935
+   * - Newton iterations
+     - 144,116 to 145,358
+     - 218,195 to 219,010
+   * - Time points tried
+     - 41,832 to 42,061
+     - 70,537 to 70,759
+
+A co-simulated run takes half as many iterations again and two thirds
+more time points, which is the price of the event queue. Two-conversion
+runs with the output bridges' edges at 0.2 ns in place of 0.02 ns, or with
+a queue of 1,024 events in place of 128, changed neither count (53,305 and
+53,634 iterations against 53,634), so neither was taken.
+
+The CMP_CLK gate's enable margin is the time from the CLK fall at the gate's
+input to the enable crossing half VDDD, at each of the 16 enable edges of a
+run (``benches/clock_gate.py``). The nominal convert runs print it as
+cmp_clk_margin_ns, with the peak that CMP_CLK reaches in the 2 ns after an
+enabling edge, and the project's own row holds it at 0 ns or more. The
+co-simulated runs print it as a comment only, because there it is the
+core's fixed delay.
+
+.. list-table:: CMP_CLK enable margin in the nominal convert runs (``signoff sim signoff/comet_sar.toml convert``, sar_ctrl on transistors, at 784f34b)
+   :header-rows: 1
+
+   * - Corner
+     - Enable rising, leaving state 0 (ns)
+     - Enable falling, entering state 11 (ns)
+     - CMP_CLK peak within 2 ns of an enabling edge
+   * - tt
+     - 0.787 to 0.788
+     - 0.686 to 0.687
+     - 0.9 mV
+   * - ss_cold
+     - 1.265 to 1.268
+     - 1.108 to 1.111
+     - 1.0 mV
+   * - ff_hot
+     - 0.540
+     - 0.472 to 0.473
+     - 1.2 mV
+
+The margin is smallest at ff_hot, 0.47 ns, against the 0.16 ns of the
+plan's estimate by hand, which was not traced further. CMP_CLK never
+rises by more than 1.2 mV at an enabling edge, so the gate does not glitch
+at any corner.
+
 Failures and fixes
 ------------------
 

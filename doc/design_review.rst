@@ -483,3 +483,108 @@ whole macro, which is not drawn yet; their rows say what has been done.
        fails dnl_trimmed through a refused die (R18). The flow's netlist in
        the convert deck and the logic bench belongs to the whole macro and
        is not done yet.
+
+The design with the drawn comparator and sample switch was reviewed again,
+and so was the plan that answers it, a 2-core CI and a trim judged on its
+carry widths (R30 to R38). R31 to R34 concern CI and are answered here. R30
+and R35 to R38 concern the trim search and are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 24 17 18
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+     - Result
+   * - R30
+     - On ss_cold sample 3 the shipped search left the die worse than code
+       8 (0.475 LSB at code 512 against 0.343), and a search without noise
+       chose codes with every carry error within 0.07 LSB while the DNL at
+       code 512 stayed 0.462 LSB.
+     - high
+     - Find what the linear edge model leaves out, and let the search set
+       the measured carry widths.
+     - The search on that die without noise and at 2, 8 and 32 conversions
+       per step; the 15 model runs with DNL at code 8 beside.
+     - Not built yet.
+   * - R31
+     - CI took 252.6 CPU minutes on 8 cores, about 130 minutes on 2, and
+       1,406 of the about 1,700 devices of each convert run are sar_ctrl's
+       cells.
+     - high
+     - The three mismatch runs at tt co-simulate sar_ctrl's gate netlist in
+       Icarus, with the interface cells on transistors (R34).
+     - Codes of each changed run both ways; fresh-clone CI CPU time.
+     - The 24 codes, fits and decision checks are equal both ways, and a
+       co-simulated run costs 478 to 489 s of analysis against 1,558 to
+       1,638 s (design notes, sar_ctrl co-simulated in the mismatch runs).
+       CI_RESULT
+   * - R32
+     - ``layout/sample_switch.tcl`` writes a cell named (UNNAMED).
+     - low
+     - The script writes its three cells by name.
+     - The CI log.
+     - Magic no longer prints "Must specify name for cell (UNNAMED)", and
+       the GDS differs from the earlier one only in its dates.
+   * - R33
+     - The extracted comparator's offset sigma is 3.62 and 3.06 mV against
+       1.88 and 1.74 mV on the schematic, and the datasheet gave the
+       schematic's.
+     - medium
+     - The datasheet gives the extracted sigma as the product's.
+     - Ten samples at tt, both views (``make comparator-offset``).
+     - The datasheet's comparator offset table gives 3.62 and 3.06 mV
+       extracted, with the schematic's beside them.
+   * - R34
+     - Co-simulating sar_ctrl at ss_cold and ff_hot would judge dc_inputs
+       and agreement with ideal edges and remove the only simulation of
+       the CMP_CLK gate's enable margin, and XSPICE bridges add 1 ns.
+     - high
+     - The corner runs keep the logic on transistors. The co-simulated runs
+       keep the cells on CMP_P, CMP_N and CMP_CLK and a kit driver at each
+       output on transistors, with the bridges at 1 ps. The margin is
+       measured in every nominal convert run and held by a row.
+     - Both views of each co-simulated run once; cmp_clk_margin at tt,
+       ss_cold and ff_hot.
+     - Codes equal both ways (R31). cmp_clk_margin 0.69, 1.11 and 0.47 ns
+       at tt, ss_cold and ff_hot, with CMP_CLK at most 1.2 mV at an
+       enabling edge (design notes). The co-simulated core has an output
+       delay of 0.5 ns in place of zero, so that its enable does not change
+       at CLK's own threshold crossing.
+   * - R35
+     - One carry width from a capture of 2 conversions per step is known to
+       about 0.09 LSB; 0.03 LSB needs about 22 conversions per step near
+       each carry.
+     - high
+     - A local capture around the 30 carry codes in a second capture
+       format, with its own refusals.
+     - Capture cost in the CI table; bad-capture tests of the new format.
+     - Not built yet.
+   * - R36
+     - Judging the worst DNL of about 1,000 codes compares noise maxima, so
+       probe codes could ship.
+     - high
+     - Judge only the 30 carry widths, accept within about 0.085 LSB of the
+       best, never return probe codes.
+     - A noisy synthetic die that confirms within six captures.
+     - Not built yet.
+   * - R37
+     - No carry width belongs to one capacitor, so setting all codes at
+       once overshoots the top carries.
+     - high
+     - Set C5, C6, C7 and C8 in that order, correcting each higher carry by
+       the lower codes' moves of the other half.
+     - A synthetic die whose offset depends on each decision's common mode.
+     - Not built yet.
+   * - R38
+     - The model bench's search uses the corner's own offset, held level
+       and leak, and the offset term may clip C8's trim range.
+     - high
+     - Run those benches at 1.2 V and 27 C for the search, and work out
+       C8's range again with the offset term.
+     - dnl_trimmed at ss_cold and ff_hot; the range against three sigma of
+       both terms.
+     - Not built yet.

@@ -26,16 +26,17 @@ notes. Its table of every row names the run of each figure. In short:
 
 | Row | Limit | Result | View |
 |---|---|---|---|
-| power at tt | at most 20 uW (stretch 8) | 3.79 uW | transistors |
-| eight DC inputs at tt, 3 mismatch samples | within 2 LSB | 0.58, 0.40 and 0.40 LSB | transistors |
-| eight DC inputs at every corner | within 3 LSB | 0.32, 0.49 and 0.54 LSB at tt, ss_cold and ff_hot | transistors |
+| power at tt | at most 20 uW (stretch 8) | 3.79 uW | transistors, sar_ctrl on transistors |
+| eight DC inputs at tt, 3 mismatch samples | within 2 LSB | 0.58, 0.40 and 0.40 LSB | transistors, sar_ctrl's gates co-simulated |
+| eight DC inputs at every corner | within 3 LSB | 0.32, 0.49 and 0.54 LSB at tt, ss_cold and ff_hot | transistors, sar_ctrl on transistors |
+| CMP_CLK gate's enable margin (the project's row) | at least 0 ns | 0.69, 1.11 and 0.47 ns at tt, ss_cold and ff_hot | transistors, sar_ctrl on transistors |
 | comparator decision at 0.85 mV | within 40 ns | 15.3 ns worst (ss_cold, 0.5 V common mode) | extracted |
 | top-plate parasitic gain error | at most 10 % | 3.01 to 3.48 % | extracted |
 | top plate moved by a minimum-spaced line | at most 0.2 mV | 0.00027 mV worst | extracted |
 | DNL after trim, codes from the tester's search, 5 samples at each corner | at most 0.6 LSB | 0.11 to 0.47 LSB | model |
 | DNL before trim (printed) | | 0.32 to 0.72 LSB | model |
 | ENOB (stretch) | at least 9.3 bits | 9.72 to 9.84 bits | model |
-| raw codes of model and transistors, eight inputs | within 1 LSB | 0, 1 and 1 LSB at tt, ss_cold and ff_hot | model and transistors |
+| raw codes of model and transistors, eight inputs | within 1 LSB | 0, 1 and 1 LSB at tt, ss_cold and ff_hot | model and transistors, sar_ctrl on transistors |
 | logic bench and reset test | no failure, no unknown output | 0 and 0 | Icarus, RTL and gates |
 | route and slack of sar_ctrl | no violation, no negative slack | 0 violations, setup 167.04 ns, hold 0.099 ns | OpenROAD, slow and fast, 5 % derate |
 
@@ -43,7 +44,14 @@ notes. Its table of every row names the run of each figure. In short:
 array, comparator and sample switches extracted, the drivers from their
 xschem schematics, the routes between the cells estimated
 (`spice/array_routes.spice`), and sar_ctrl as the sg13g2_stdcell netlist that
-Yosys synthesizes, on its own supply pin VDDD. The model is the real-number
+Yosys synthesizes, on its own supply pin VDDD. In the nominal runs at the
+three corners sar_ctrl is on transistors too. In the three mismatch runs at
+tt its gates run in Icarus through ngspice's d_cosim, while the cells on
+CMP_P, CMP_N and CMP_CLK and a kit driver at each output stay on
+transistors (`synth/cosim_netlist.py`). Run both ways once, the two views
+gave the same 24 codes, fits and decision checks (design notes, sar_ctrl
+co-simulated in the mismatch runs), and `make convert-views` repeats that
+comparison. Every convert run prints the view that it ran. The model is the real-number
 SystemVerilog model (`model/comet_sar_model.sv`), whose parameters come from
 a front-end bench on the same transistors at the same corner and mismatch
 sample, and whose trim codes come from the tester's own search
@@ -119,6 +127,9 @@ decision-curve` the decision time at five common modes, `make standin-all`
 the stand-in at the three corners and three seeds, `make repro-nan` the
 logic-alone reproducer of the convergence stop, `make convert-random` the
 whole converter at ff_hot on eight inputs drawn from a fixed seed, `make
+convert-views` the three mismatch samples at tt with sar_ctrl on transistors
+and co-simulated, side by side (about 170 CPU minutes, since signoff runs
+the nominal run with each bench), `make
 trim-ramp` the model bench at tt with the trim search's captures at the
 recommended 8 conversions per step, and `make power-split` the idle power of
 each supply at the three corners.
