@@ -134,11 +134,10 @@ co-simulated in Icarus in the three mismatch runs at tt, where the cells on
 CMP_P, CMP_N and CMP_CLK and a kit driver at each output stay on
 transistors. "Model" is the real-number model with parameters from
 the front-end bench on the same transistors at the same corner and sample.
-The transistor rows are from a fresh-clone CI run (``signoff run
-signoff/comet_sar.toml``), and the model rows from ``signoff sim
-signoff/comet_sar.toml model --corner tt,ss_cold,ff_hot --samples 5`` with
-the trim search as it stands, since the CI run's search still took the
-array's average unit as its target (design notes, trim procedure).
+Every row is from the fresh-clone CI run of 3d78bd9 (``signoff run
+signoff/comet_sar.toml``). Its model rows equal those of the earlier
+``signoff sim signoff/comet_sar.toml model --corner tt,ss_cold,ff_hot
+--samples 5`` run with the same trim search.
 
 .. list-table::
    :header-rows: 1

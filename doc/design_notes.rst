@@ -1204,6 +1204,53 @@ fewest periods that eight conversions need. What is left to try is fewer
 registers in sar_ctrl, fewer front-end runs in the model bench, and a
 cheaper trim fault.
 
+.. list-table:: ``bash .ci/run`` on a fresh clone of 3d78bd9, with sar_ctrl co-simulated in the three mismatch runs, empty HOME, 8 cores, nothing else running
+   :header-rows: 1
+
+   * - Work
+     - Figure
+   * - whole CI run
+     - 51.4 minutes, 207.0 CPU minutes (``/usr/bin/time``), exit 0. SIGNOFF
+       PASS for all five configurations, 167 tests passed
+   * - comet_sar spec
+     - 2,004 s of wall time and 165.6 minutes of run time, each run on one
+       core. The three nominal convert runs took 1,835 to 1,948 s of
+       transient analysis, 31.5 to 33.4 minutes each with the front end
+       and the model. The three co-simulated runs took 595 to 598 s of
+       analysis, 10.0 minutes each. The 15 model runs took 106 to 159 s
+       each, 34.0 minutes in all, the compare runs 2.4 minutes and
+       the flow 1.1 minutes
+   * - comet_sar faults
+     - 963 s of wall time and 33.3 minutes of run time, of which the 15
+       model runs of trim_reset_track took 30.4 minutes
+   * - the other four configurations, the build and pytest
+     - about 8 CPU minutes
+
+The three mismatch runs cost 31 CPU minutes in place of about 100, and the
+whole run 207.0 CPU minutes against 252.6 in the last run of the design
+before them, which is still 7 minutes over the plan's 200, so the budget
+stays in ``signoff/pending``. On 2 cores the spec stage's 165.6 minutes of
+runs would take about 83 minutes, since no single run is longer than half
+of it (the longest is 33.4 minutes), the faults about 17 minutes and the
+rest about 8, so this CI would need about 108 minutes against the 120 of a
+CI run. The convert runs cost more CPU time with eight cores busy than
+alone (1,558 to 1,638 s for a nominal-device run with sar_ctrl on
+transistors in the comparison above, 1,835 to 1,948 s in CI), so a 2-core
+machine may need less.
+
+Two attempts at the co-simulated run's own cost were made on two-conversion
+copies of a mismatch run. The output bridges' edges and the input queue
+changed nothing (above). With ``irreversible=0`` on the d_cosim model the
+run took 29,682 iterations in place of 53,634, but the logic never raised
+VALID, because the Icarus core cannot step back when ngspice rejects a time
+point. The finer steps of the co-simulated run lie inside the step limit's
+window, about 285 accepted points per edge against 160 with sar_ctrl on
+transistors, at 21 to 106 ps where the transistor run takes 55 to 181 ps,
+and their cause in ngspice's handling of an irreversible model has not been
+found. A copy with ``maxord=1`` had not finished after three times the CPU
+time of the normal copy and was stopped, so the co-simulated run is not
+held at first order.
+
 Profile of a convert run
 ~~~~~~~~~~~~~~~~~~~~~~~~
 

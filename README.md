@@ -56,18 +56,21 @@ SystemVerilog model (`model/comet_sar_model.sv`), whose parameters come from
 a front-end bench on the same transistors at the same corner and mismatch
 sample, and whose trim codes come from the tester's own search
 (`comet_sar.trim`). The eight inputs span +-0.13 to +-0.92 V, and each is held
-through its own conversion. The transistor rows are from a fresh-clone CI
-run, the model rows from `signoff sim signoff/comet_sar.toml model` at the
-three corners with the trim search as it now stands (datasheet, results).
+through its own conversion. Every figure of the table is from the
+fresh-clone CI run of 3d78bd9 (`signoff run signoff/comet_sar.toml`), whose
+model rows equal those of the earlier `signoff sim` runs that the datasheet
+names.
 The comparator and the sample switch have their own configurations
 (`signoff/comparator.toml`, `signoff/sample_switch.toml`), which end
 SIGNOFF PASS.
 
 `signoff/pending`, which CI prints, holds one item: the CPU budget. A
-fresh-clone CI run took 54.4 minutes and 289.7 CPU minutes on 8 cores against
-the plan's 200, of which the six whole-converter runs took 201 (design notes,
-CPU time). On a 2-core machine it would need about 145 minutes, more than
-the 120 of a CI run.
+fresh-clone CI run of 3d78bd9 passed in 51.4 minutes and 207.0 CPU minutes on
+8 cores against the plan's 200 (design notes, CPU time). The three
+co-simulated mismatch runs took 10 CPU minutes each, against 32 to 34 with
+sar_ctrl on transistors in the CI run before them. On
+a 2-core machine the same runs would need about 108 minutes, within the 120
+of a CI run.
 
 The convert bench holds the time step near 0.1 ns for 10 ns after each
 rising clock edge (a 400 MHz sine on a separate node,
