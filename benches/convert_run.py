@@ -141,14 +141,12 @@ def main(argv):
     if view == "transistors":
         for line in gate:
             print(line)
-    else:
-        # the enable leaves the core after its fixed output delay, so this is no margin of the logic
-        print(gate[0].replace("# CMP_CLK gate:", "# CMP_CLK gate, enable from the core's fixed delay:"))
-    if view == "transistors":
         for name in ("power_uw", "vdd_power_uw", "vddd_power_uw", "vref_power_uw"):
             print(f"{name} = {figures[name]:.4f}")
     else:
-        # VDDD feeds only the interface cells here, so no total is printed
+        # the enable leaves the core after its fixed output delay, so this is
+        # no margin of the logic, and VDDD feeds only the interface cells
+        print(gate[0].replace("# CMP_CLK gate:", "# CMP_CLK gate, enable from the core's fixed delay:"))
         for name in ("vdd_power_uw", "vref_power_uw"):
             print(f"{name} = {figures[name]:.4f}")
         print(f"# VDDD {figures['vddd_power_uw']:.4f} uW in the interface cells alone; no power total with the core in Icarus")

@@ -61,14 +61,14 @@ def read_netlist(text, kit_order):
 
 def split(ports, cells, outputs):
     """Cells kept on transistors, the core's cells, and the nets that cross between them."""
-    def signal_pins(cell, connection):
+    def signal_pins(connection):
         return {pin: net for pin, net in connection.items() if pin not in SUPPLIES}
 
     driver = {}
     for instance, cell, connection in cells:
         if cell not in outputs:
             raise NetlistError(f"{cell} is not in the kit's Verilog library")
-        for pin, net in signal_pins(cell, connection).items():
+        for pin, net in signal_pins(connection).items():
             if pin in outputs[cell]:
                 if net in driver:
                     raise NetlistError(f"net {net} has two drivers")
@@ -85,7 +85,7 @@ def split(ports, cells, outputs):
     # the cells on CMP_P and CMP_N, and the combinational cell behind each output
     kept = set()
     for instance, cell, connection in cells:
-        reads = [net for pin, net in signal_pins(cell, connection).items() if pin not in outputs[cell]]
+        reads = [net for pin, net in signal_pins(connection).items() if pin not in outputs[cell]]
         if {"CMP_P", "CMP_N"} & set(reads):
             kept.add(instance)
     stand_in = []
@@ -104,7 +104,7 @@ def split(ports, cells, outputs):
     def nets_of(rows, want_outputs):
         found = []
         for _, cell, connection in rows:
-            for pin, net in signal_pins(cell, connection).items():
+            for pin, net in signal_pins(connection).items():
                 if (pin in outputs[cell]) == want_outputs and net not in found:
                     found.append(net)
         return found
@@ -125,11 +125,11 @@ def split(ports, cells, outputs):
     return kept_cells, core_cells, into, out, stand_in
 
 
-def core_verilog(core_cells, into, out, outputs):
+def core_verilog(core_cells, into, out):
     lines = ["`timescale 1ps/1ps", "",
              f"module {CORE} (input [{len(into) - 1}:0] in, output [{len(out) - 1}:0] out);"]
-    nets = sorted({net for _, cell, connection in core_cells for pin, net in connection.items()
-                   if pin not in SUPPLIES} - set())
+    nets = sorted({net for _, _, connection in core_cells for pin, net in connection.items()
+                   if pin not in SUPPLIES})
     lines.append("  wire " + ", ".join(nets) + ";")
     # d_cosim gives the first node of a vector its most significant bit
     for index, net in enumerate(into):
@@ -184,7 +184,7 @@ def main(argv=None):
         name, ports, cells = read_netlist(read_text(args.netlist, "netlist"), kit_order)
         outputs = kit_outputs(args.library)
         kept_cells, core_cells, into, out, stand_in = split(ports, cells, outputs)
-        verilog = core_verilog(core_cells, into, out, outputs)
+        verilog = core_verilog(core_cells, into, out)
         spice = cosim_spice(name, ports, kept_cells, into, out, stand_in, kit_order)
     except NetlistError as error:
         print(f"cosim_netlist: error: {args.netlist}: {error}", file=sys.stderr)
