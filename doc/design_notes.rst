@@ -1444,6 +1444,14 @@ at any corner.
 Failures and fixes
 ------------------
 
+Clock gate not found
+   The first convert runs with the CMP_CLK margin stopped before
+   simulating with "0 and2 cells drive CMP_CLK", because the search for the
+   gate in the cell netlist expected six fields on an instance line, where
+   an and2 line has seven (name, three pins, two supplies, cell). The
+   search now takes seven, and ``tests/test_clock_gate.py`` reads a netlist
+   with the gate's enable on either input.
+
 Trip level printed twice
    The front end reads each figure of its decks once and refuses a name
    printed with two values. The offset deck printed v_trip twice, by its
