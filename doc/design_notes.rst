@@ -659,7 +659,7 @@ modelled, the decision takes a fixed 5 ns, and the trim groups split their
 bit's full-code step by unit count.
 
 Charge sweep of the front end
-----------------------------
+-----------------------------
 
 The model's INL after trim was 0.73 to 1.06 LSB, almost all of it in the
 outer 40 codes at each end, while a transistor run at tt with inputs near
@@ -1225,15 +1225,25 @@ cheaper trim fault.
        model runs of trim_reset_track took 30.4 minutes
    * - the other four configurations, the build and pytest
      - about 8 CPU minutes
+   * - second whole CI run, of e5a5308 (the same decks, a merged print
+       branch in convert_run.py and two unused arguments dropped from the
+       co-simulation split)
+     - 55.0 minutes, 226.5 CPU minutes, exit 0, SIGNOFF PASS for all five
+       configurations, 167 tests passed, every figure equal to the run
+       above. Each simulation took about a tenth longer: the nominal
+       convert runs 2,001 to 2,151 s of analysis, the co-simulated runs
+       631 to 645 s, the 15 model runs 39.9 minutes and the trim fault
+       29.8 minutes
 
 The three mismatch runs cost 31 CPU minutes in place of about 100, and the
-whole run 207.0 CPU minutes against 252.6 in the last run of the design
-before them, which is still 7 minutes over the plan's 200, so the budget
-stays in ``signoff/pending``. On 2 cores the spec stage's 165.6 minutes of
-runs would take about 83 minutes, since no single run is longer than half
-of it (the longest is 33.4 minutes), the faults about 17 minutes and the
-rest about 8, so this CI would need about 108 minutes against the 120 of a
-CI run. The convert runs cost more CPU time with eight cores busy than
+whole run 207.0 and 226.5 CPU minutes in two runs of the same decks,
+against 252.6 in the last run of the design before them. Both miss the
+plan's 200, so the budget stays in ``signoff/pending``. On 2 cores the spec
+stage's 165.6 minutes of runs would take about 83 minutes, since no single
+run is longer than half of it (the longest is 33.4 minutes), the faults
+about 17 minutes and the rest about 8, so the first run would need about
+108 minutes on 2 cores and the second, with 184 minutes of spec runs,
+about 117, against the 120 of a CI run. The convert runs cost more CPU time with eight cores busy than
 alone (1,558 to 1,638 s for a nominal-device run with sar_ctrl on
 transistors in the comparison above, 1,835 to 1,948 s in CI), so a 2-core
 machine may need less.

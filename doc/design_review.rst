@@ -521,10 +521,11 @@ and R35 to R38 concern the trim search and are not built yet.
      - The 24 codes, fits and decision checks are equal both ways, and a
        co-simulated run costs 478 to 489 s of analysis against 1,558 to
        1,638 s (design notes, sar_ctrl co-simulated in the mismatch runs).
-       The fresh-clone CI run of 3d78bd9 took 207.0 CPU minutes and 51.4
-       minutes on 8 cores, about 108 minutes on 2 by its longest chain of
-       runs, against the plan's 200 CPU minutes, which stays open in
-       signoff/pending (design notes, CPU time).
+       Fresh-clone CI runs of 3d78bd9 and e5a5308 took 207.0 and 226.5 CPU
+       minutes (51.4 and 55.0 minutes on 8 cores, about 108 and 117 minutes
+       on 2 by their longest chains of runs), against the plan's 200 CPU
+       minutes, which stays open in signoff/pending (design notes, CPU
+       time).
    * - R32
      - ``layout/sample_switch.tcl`` writes a cell named (UNNAMED).
      - low

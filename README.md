@@ -64,13 +64,14 @@ The comparator and the sample switch have their own configurations
 (`signoff/comparator.toml`, `signoff/sample_switch.toml`), which end
 SIGNOFF PASS.
 
-`signoff/pending`, which CI prints, holds one item: the CPU budget. A
-fresh-clone CI run of 3d78bd9 passed in 51.4 minutes and 207.0 CPU minutes on
-8 cores against the plan's 200 (design notes, CPU time). The three
-co-simulated mismatch runs took 10 CPU minutes each, against 32 to 34 with
-sar_ctrl on transistors in the CI run before them. On
-a 2-core machine the same runs would need about 108 minutes, within the 120
-of a CI run.
+`signoff/pending`, which CI prints, holds one item: the CPU budget. Two
+fresh-clone CI runs, of 3d78bd9 and e5a5308, passed in 51.4 and 55.0 minutes
+and took 207.0 and 226.5 CPU minutes on 8 cores against the plan's 200, with
+equal figures (design notes, CPU time). The three co-simulated mismatch runs
+took 10 to 11 CPU minutes each, against 32 to 34 with sar_ctrl on
+transistors in the CI run before them. On a 2-core machine the same runs
+would need about 108 and 117 minutes, within the 120 of a CI run but with
+little room.
 
 The convert bench holds the time step near 0.1 ns for 10 ns after each
 rising clock edge (a 400 MHz sine on a separate node,
