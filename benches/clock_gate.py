@@ -3,8 +3,7 @@
 CMP_CLK is CLK and-ed with an enable that flip-flops change after CLK falls.
 The margin of each enable edge is the time from the nearest fall of CLK
 through half the supply at the gate's input to the enable crossing half the
-supply. A negative
-or vanishing margin lets CMP_CLK glitch.
+supply. A negative or vanishing margin lets CMP_CLK glitch.
 """
 
 import os

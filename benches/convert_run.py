@@ -68,7 +68,7 @@ def logic_view(body, view, folder):
     return lines
 
 
-def transistor_run(folder, corner, conversions, view, inputs=None):
+def converter_run(folder, corner, conversions, view, inputs=None):
     header = spicerun.header_at(corner["header"])
     body = spicerun.deck_body(DECK, dict(inputs or {}, conversions=conversions))
     body = clock_gate.name_enable(logic_view(body, view, folder), os.path.join(ROOT, CELL_NETLIST))
@@ -112,7 +112,7 @@ def main(argv):
         where = f"corner {corner['corner']}, sample {corner['seed'] or 'nominal'}"
         view = args.logic if args.logic != "auto" else ("cosim" if corner["seed"] else "transistors")
         drawn = random_inputs(args.random) if args.random is not None else None
-        inputs, codes, figures = transistor_run(folder, corner, args.conversions, view, drawn)
+        inputs, codes, figures = converter_run(folder, corner, args.conversions, view, drawn)
         checked = decisions.report(os.path.join(folder, "convert_waves.txt"))
         gate = clock_gate.report(os.path.join(folder, "clock_gate.txt"))
         if args.conversions == 8:
