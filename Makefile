@@ -166,4 +166,5 @@ trim-demo:
 	@test -f $(TRIM_PARAMS) || { echo "$(TRIM_PARAMS) not found: run signoff on comet_sar first"; exit 1; }
 	PYTHONPATH=python OPENBLAS_NUM_THREADS=1 python3 -m comet_sar.trim search --die model_tt_1 \
 	  --device "python3 model/capture.py --params $(TRIM_PARAMS) --die model_tt_1 --trim-p {trim_p} --trim-n {trim_n} --capture {capture}" \
+	  --local-device "python3 model/capture.py --params $(TRIM_PARAMS) --die model_tt_1 --trim-p {trim_p} --trim-n {trim_n} --segments {segments} --capture {capture}" \
 	  --captures build/trim_demo --out build/trim_demo/model_tt_1.trim

@@ -343,14 +343,19 @@ Trim
 The trim is set once per die at 1.2 V and 27 C by ``python3 -m
 comet_sar.trim`` (with ``python/`` on ``PYTHONPATH``), and the codes it
 writes are held at every supply and temperature. Code 8 is nominal. Each
-code step moves its capacitor by about 0.12 unit (0.12 LSB), and codes 0 and
-15 reach about -0.96 and +0.88 unit from code 8.
+code step moves its capacitor by about 0.126 unit (0.126 LSB), and codes 0
+and 15 reach about -1.01 and +0.88 unit from code 8. A trim code moves only
+the widths of the 30 carry codes: 512 (P half) and 511 (N half) for C8, 256
+and 768 and 255 and 767 for C7, four codes a half for C6 and eight for C5.
 
-For each capture the tester applies a slow, even differential ramp with fixed
-trim words, converts several times per ramp step and writes one capture
-file. The recommended ramp runs from -0.95 V to +0.95 V in 0.25 mV steps
-(7,601 steps) with 8 conversions per step, which is 60,808 conversions or
-0.30 s at 200 kS/s. Beyond the full scale the codes clip at 0 and 1023.
+The search takes two kinds of capture. A ramp capture is a slow, even
+differential ramp with fixed trim words, converted several times per step.
+The recommended ramp runs from -0.95 V to +0.95 V in 0.25 mV steps (7,601
+steps) with 8 conversions per step, 60,808 conversions or 0.30 s at
+200 kS/s. Beyond the full scale the codes clip at 0 and 1023. A local
+capture converts the 15 short segments of a plan that the search writes,
+one around each pair of adjacent carry codes, at the same step and 22
+conversions per step, about 11,600 conversions or 0.06 s.
 
 Each code edge is the input where half of the conversions lie below that
 code. The edges give DNL and missing codes. The averaged codes give a
@@ -361,29 +366,39 @@ therefore also gives INL from the code edges, each edge less the
 least-squares line through the edges, which is zero on an ideal die. The
 report names them ``inl`` (averaged code) and ``edge inl`` (code edges).
 
-Offset, gain and the 18 capacitor weights are fitted to the code edges by
-least squares. Each trimmed capacitor is compared with its carry target,
-the weight that makes the code at its carry one LSB wide (one LSB plus every
-lower capacitor of the other half, with the other half's trimmed ones at
-their own targets), and its error is expressed in LSB. The search starts with code 8 on all eight trimmed
-capacitors. The second capture moves each one against its error by at least
-three codes, so that the step per code is measured. Each capacitor is then
-moved to the code of least estimated error, and stays where it is unless
-another code is better by more than half a step. The search ends when a
-capture at the chosen codes chooses them again, normally after 3 or 4
-captures and never more than 6. It fails on a bad capture, a capture of
-another die or other codes, a step below 0.02 or above 0.5 LSB per code, a
-capacitor whose weight moves against its code, or no convergence.
+The first two captures are ramps. Offset, gain and the 18 capacitor weights
+are fitted to their code edges, and each trimmed capacitor is compared with
+its carry target (one LSB plus every lower capacitor of the other half).
+The first ramp is at code 8, and the second moves each capacitor against
+its error by at least three codes, so that the step per code is measured.
+The codes of least estimated error from the two ramps are the starting
+point of the local captures, which measure the carry widths directly. The
+widths include the comparator's offset change over the conversion and any
+bend of the transfer that a fit of fixed weights cannot hold. From each
+local capture the codes are set in the order C5, C6, C7, C8. Each group of
+carry codes is centred on one LSB, after the moves already chosen for the
+other half's lower capacitors are allowed for. The second and any later
+local capture is accepted when its worst carry width lies within 0.085 LSB
+of the best local capture's. A die normally takes 2 ramps and 2 local
+captures (0.73 s of conversion with the recommended ramp) and never more
+than 6 captures. Only codes that a local capture measured are returned.
+The search fails on a bad capture, a capture of another die, other codes
+or other segments, a step below 0.02 or above 0.5 LSB per code, a
+capacitor whose weight moves against its code, edges that leave the
+planned segments, or no acceptance within 6 captures.
 
 Commands::
 
    python3 -m comet_sar.trim analyse CAPTURE
-   python3 -m comet_sar.trim search --device 'PROGRAM {trim_p} {trim_n} {capture}' --die NAME --out NAME.trim
+   python3 -m comet_sar.trim search --device 'PROGRAM {trim_p} {trim_n} {capture}' \
+       --local-device 'PROGRAM {trim_p} {trim_n} {segments} {capture}' --die NAME --out NAME.trim
 
-The device command is the tester's own program. It applies the ramp with the
-trim words given as 16-bit hex numbers and writes the capture.
+The device commands are the tester's own program. The first applies the
+ramp with the trim words given as 16-bit hex numbers and writes a ramp
+capture. The second converts the segments listed in the file
+``{segments}`` and writes a local capture. ``analyse`` reports either kind.
 
-.. list-table:: Capture file
+.. list-table:: Ramp capture file
    :header-rows: 1
 
    * - Line
@@ -404,7 +419,36 @@ trim words given as 16-bit hex numbers and writes the capture.
      - Input in volts, then R codes from 0 to 1023. Inputs rise and lie
        within half a step of start + i × step.
 
-Blank lines and lines starting with ``#`` are ignored, and the file ends
+.. list-table:: Segment plan, written by the search
+   :header-rows: 1
+
+   * - Line
+     - Contents
+   * - 1
+     - ``comet_sar trim segments 1``
+   * - ``ramp_step V``, ``repeats R``
+     - Step in volts and conversions per step
+   * - ``segment START COUNT``
+     - One line per segment, inputs START + i × step for i below COUNT,
+       segments rising and apart
+
+.. list-table:: Local capture file
+   :header-rows: 1
+
+   * - Line
+     - Contents
+   * - 1
+     - ``comet_sar trim capture 2``
+   * - ``die``, ``trim_p``, ``trim_n``
+     - As in the ramp capture
+   * - ``ramp_step V``, ``repeats R``, ``segments S``
+     - The plan's step and conversions per step, and its number of segments
+   * - ``segment K START COUNT``
+     - Start of segment K (from 1), as in the plan
+   * - data lines
+     - COUNT lines after each segment line: input in volts, then R codes
+
+Blank lines and lines starting with ``#`` are ignored, and a file ends
 with a line end. An error names the file, the line and what is wrong.
 
 .. list-table:: Result file
@@ -412,7 +456,7 @@ with a line end. An error names the file, the line and what is wrong.
 
    * - Key
      - Contents
-   * - ``comet_sar trim result 1``
+   * - ``comet_sar trim result 2``
      - Title line
    * - ``die``
      - Die name
@@ -420,25 +464,26 @@ with a line end. An error names the file, the line and what is wrong.
      - Words for TRIM_P[15:0] and TRIM_N[15:0], C8 in the top nibble
    * - ``codes_p``, ``codes_n``
      - The same as four codes each, C8 first
-   * - ``step_lsb``, ``captures``
-     - Measured step per code and number of captures
-   * - ``dnl_lsb``, ``inl_lsb``
-     - Largest DNL and averaged-code INL at the chosen codes
-   * - ``inl_edges_lsb``
-     - Largest INL from the code edges at the chosen codes
+   * - ``step_lsb``, ``captures``, ``conversions``
+     - Measured step per code, number of captures and conversions in all
+   * - ``carry_dnl_lsb``, ``carry_code``
+     - Largest carry-width error at the chosen codes and its code, from the
+       accepted local capture
+   * - ``carry_centre_p_lsb``, ``carry_centre_n_lsb``
+     - Centre of each carry group's width errors, C8 to C5
    * - ``dnl_untrimmed_lsb``, ``inl_untrimmed_lsb``, ``inl_edges_untrimmed_lsb``
-     - The same at code 8
-   * - ``missing``
-     - Missing codes at the chosen codes, or ``none``
-   * - ``error_p_lsb``, ``error_n_lsb``
-     - Remaining errors of C8 to C5 against their carry targets
+     - Largest DNL, averaged-code INL and edge INL at code 8
+   * - ``missing_untrimmed``
+     - Missing codes at code 8, or ``none``
 
-The model bench runs this search on the model of each die, with the model
-converting every capture with its noise estimates, and judges dnl_trimmed
-at the codes it chooses. With the recommended ramp of 8 conversions per
-step (``make trim-ramp``, the five mismatch samples at tt) the search took 3
-captures on every die, and DNL on a noiseless ramp of the model fell from
-0.32 to 0.71 LSB at code 8 to 0.12 to 0.21 LSB at the chosen codes.
+The model bench runs this search on the model of each die at 1.2 V and
+27 C on the corner's process, with the model converting every capture
+with its noise estimates, and judges dnl_trimmed at the codes it chooses,
+at the corner's supply and temperature. It prints the DNL at code 8 beside
+it. With the recommended ramp of 8 conversions per step (``make
+trim-ramp``, the five mismatch samples at tt) the search took TRAMP_CAPTURES
+on every die, and DNL on a noiseless ramp of the model fell from
+TRAMP_UNTRIMMED LSB at code 8 to TRAMP_TRIMMED LSB at the chosen codes.
 
 .. list-table:: ``make trim-ramp``
    :header-rows: 1
@@ -447,26 +492,7 @@ captures on every die, and DNL on a noiseless ramp of the model fell from
      - TRIM_P
      - TRIM_N
      - DNL after trim (LSB)
-   * - 1
-     - 0xb89a
-     - 0xbaa9
-     - 0.211
-   * - 2
-     - 0x7988
-     - 0x9baa
-     - 0.210
-   * - 3
-     - 0x8a98
-     - 0x9a79
-     - 0.185
-   * - 4
-     - 0x8887
-     - 0x999a
-     - 0.185
-   * - 5
-     - 0xdaa9
-     - 0xbc98
-     - 0.117
+TRAMP_ROWS
 
 Integration
 -----------

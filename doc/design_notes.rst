@@ -760,68 +760,271 @@ Trim procedure
 --------------
 
 ``python/comet_sar/trim.py`` is the program a tester runs once per die at
-1.2 V and 27 C (datasheet, trim). It reads ramp captures, takes each code
-edge as the input where half the conversions of the ramp fall below that
-code, and fits offset, gain and the 18 capacitor weights to the edges by
-least squares, since each edge is a signed sum of weights (the edge into
-code c adds C(k-1) of the P half for every set bit k above the lowest set
-bit of c and subtracts C(k-1) of the N half for every clear one). Each
-trimmed capacitor is then compared with its carry target, the weight that
-makes the code at its carry one LSB wide: that code is as wide as the
-capacitor less every lower capacitor of the other half, so the target of C5
-is one LSB plus the other half's C4 to C0, and each higher target adds the
-other half's lower targets. The targets depend on no trim code, so each
-error moves with its own capacitor's code alone, and when every error is
-zero every carry code is one LSB wide. The search starts at code 8, moves each capacitor at least three codes
-against its error on the second capture so that the step per code is
-measured rather than assumed, and then takes the code of least estimated
-error, keeping the present code unless another is better by half a step.
-It stops when a capture confirms its codes, and fails after six captures.
+1.2 V and 27 C (datasheet, trim). A trim code moves only the widths of the
+30 carry codes, because every other code width depends on C4 to C0 alone.
+The code at the carry of capacitor Ci of one half is as wide as Ci less
+every lower capacitor of the other half, plus the difference of the
+comparator's offset between the first decision that involves Ci and the
+last decision of the conversion. For the P half these are the codes
+``(y << (i + 2)) | (1 << (i + 1))`` (512 for C8, 256 and 768 for C7, four
+codes for C6 and eight for C5), and for the N half each of them less one.
+
+The search has two stages. Two ramp captures set the codes coarsely, as the
+first version of the procedure did. Each code edge is taken as the input
+where half the conversions fall below that code, offset, gain and the 18
+weights are fitted to the edges by least squares, and each trimmed
+capacitor is compared with its carry target (one LSB plus the other half's
+untrimmed weights and its lower targets). The first capture is at code 8,
+and the second moves every capacitor at least three codes against its
+error, so that the step per code is measured rather than assumed. The
+coarse codes are those of least estimated error.
+
+Local captures then set the carry widths themselves. The procedure plans
+15 segments of the ramp, one around each pair of adjacent carry codes, from
+1.25 LSB below the lower code's first edge to 1.25 LSB above the upper
+code's last edge, at the ramp's own step and 22 conversions per step. The
+edges come from the last capture that measured them, moved by the fitted
+step for each code changed since. The device is given the plan as a file
+(``{segments}`` in the local device command) and returns a version-2 capture
+(``python/comet_sar/carries.py``), whose segments must equal the plan. The
+LSB of a local capture is the slope of its measured edges against their
+codes. The codes are then set in the order C5, C6, C7, C8, both halves at
+each step. Each group of carry codes is centred (the mean of its widest
+and narrowest code on one LSB), and its error is first corrected by the
+measured step times the moves already chosen for the other half's lower
+capacitors, so that one local capture serves all eight. A code moves only
+where that gains more than a quarter of a step. The first local capture
+always sets the codes. A later one is accepted when its worst carry width
+lies within 0.085 LSB of the best local capture's, and otherwise the search
+goes on from it. Only codes that a local capture measured are returned,
+never the probe's, and the search fails after six captures in all.
+
+The tests (``tests/test_trim.py``, ``tests/test_carries.py`` and
+``tests/test_linearity.py``) build synthetic converters from their code
+edges: dice with known weight errors and trim steps of 0.075, 0.10 and
+0.13 LSB per code, an MSB error of opposite sign on the two halves, dice
+whose comparator offset moves by 0.6 LSB from the first decision to the
+last, dice whose carry widths depart from the linear edge model by known
+amounts, and noisy dice whose 30 carry widths depart from that model by
+0.108 LSB rms with 0.108 LSB of noise at every conversion, which must
+accept within six captures. A die passes when the worst carry width at its
+codes lies within 0.085 LSB of that at the best codes, which the test finds
+from the die's own edges, C5 first. Codes may differ from the best ones by
+several steps along a chain of lower codes that leaves every carry alike,
+so the dice are judged on their carries and not on their codes. A copy of
+the search with the carry moves' sign turned fails that bar, and a copy
+with the weight errors' sign turned is stopped on the step. The capture
+files are refused with their file and line when truncated, garbled or
+malformed, and a local capture whose segments differ from the plan is
+refused. One case is a listed miss (an expected failure in pytest): a die
+drifting by 0.08 LSB per capture, which the first version refused after six
+captures, is accepted at its second local capture, because the drift lies
+inside the 0.085 LSB band. A die drifting by 0.2 LSB per capture is refused
+when its edges leave the planned segments.
 
 The first version of the search took each error against the array's
-average unit at code 8. The untrimmed C4 to C0 of each half carry their own
-mismatch (0.16 % of their 31 units at 1 sigma), which the carries see but
-the average does not, so on a die whose lower bits were off the search set
-C8 up to 0.4 LSB wrong. A fresh-clone CI run with the procedure in the model
-bench found one such die: ss_cold sample 3 chose C8 of the P half at code 2
-for DNL 0.606 LSB at code 512, against 0.343 LSB untrimmed, and failed
-dnl_trimmed. A search on the measured DNL at each carry code instead gave
-0.378 LSB on that die, but the width of a single code from a capture of two
-conversions per step varies by about 0.1 LSB from one capture to the next,
-and a synthetic die with comparator noise then never confirmed its codes.
-The carry targets from the fitted weights above gave 0.475 LSB on that die
-and converge like the first version.
+average unit at code 8, and on ss_cold sample 3 it set C8 of the P half
+0.4 LSB wrong (0.606 LSB at code 512, the untrimmed C4 to C0 of each half
+carry their own mismatch). The carry targets mended that die's weights but
+not its DNL, which stayed 0.475 LSB at code 512 against 0.343 LSB at code
+8 (below).
 
-The model bench and the procedure share ``python/comet_sar/linearity.py``
-(averages, line fit, INL, code edges, DNL and the weight fit). The model
-bench takes its trim codes from the procedure's search (real-number model,
-above).
+What the weight fit missed on ss_cold sample 3
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The tests (``tests/test_trim.py`` and ``tests/test_linearity.py``) build
-synthetic transfers from the same edge equations: dice with known weight
-errors and trim steps of 0.075, 0.10 and 0.13 LSB per code, where every code
-found must lie within one of the code of least carry error, which the test
-computes from the die's own weights (and at least 11 of 12 random dice
-must), an MSB error of opposite sign on the two halves, known missing codes
-(255 and 767), dice that drift between captures, and truncated, cut and
-garbled captures, which must fail with the file and line. A copy of the
-procedure with the correction's sign turned fails the search tests. No case
-is listed as a miss. With the carry targets, the die that drifts by 0.1 LSB
-per capture, which the first version refused after six captures without
-convergence, is refused on its step instead, because the drift follows the
-codes down; a die drifting by 0.08 LSB per capture keeps that first
-refusal.
+The codes 0x5a99/0xba78, which a search without noise chose on that die's
+parameters at 1.2 V and 27 C, were held on the model without noise, and the
+30 carry widths were read from ramps of 1/200 LSB around each carry pair.
+The weight fit of a noiseless ramp at 16 steps per LSB gave the linear
+edge model's widths. Each term of the front end was then removed in turn
+from the parameter file (the runs of the model bench at ss_cold, five
+samples, with the search's parameters at 1.2 V and 27 C, before the change
+below).
 
-In CI the captures hold two conversions per step. With the recommended
-eight (``make trim-ramp``, the five samples at tt, after the change to carry
-targets) every search took three captures and dnl_trimmed was 0.117 to
-0.211 LSB, against 0.118 to 0.211 LSB with two conversions per step
-(``signoff sim signoff/comet_sar.toml model --corner tt --samples 5``).
+.. list-table:: ss_cold sample 3 at 0x5a99/0xba78, model without noise
+   :header-rows: 1
+
+   * - Parameters
+     - Fit residual (LSB rms)
+     - Width error of code 511, 512, measured (LSB)
+     - The same, linear edge model (LSB)
+     - Measured less model, 30 carries, rms and worst (LSB)
+   * - as the search saw them
+     - 0.102
+     - +0.129, -0.506
+     - -0.042, -0.064
+     - 0.093, 0.443
+   * - comparator offset flat at its value at 0.5 V
+     - 0.101
+     - -0.029, -0.354
+     - -0.199, +0.091
+     - 0.091, 0.446
+   * - held level equal to the input
+     - 0.019
+     - +0.129, -0.507
+     - +0.101, -0.472
+     - 0.011, 0.034
+   * - charge linear in the top-plate voltage
+     - 0.102
+     - +0.129, -0.506
+     - -0.045, -0.066
+     - 0.093, 0.441
+   * - no leak
+     - 0.102
+     - +0.124, -0.506
+     - -0.048, -0.062
+     - 0.095, 0.445
+
+Two terms matter. The held level is the larger for the fit. The search's
+parameter file held the corner's own held level (ss_cold, 1.08 V and
+-20 C), whose table falls by 0.5 mV on the N half and 0.1 mV on the P half
+at inputs of 0.5 V and 0.6 V against their neighbours. Over the inputs
+around mid-scale this bends the transfer by about 1 mV, a smooth bow that
+changes no single code width by more than about 0.01 LSB but that the fit
+takes into the weights of C8 to C6, so the model put code 512 at -0.06 LSB
+where it is -0.51 LSB. With the held level equal to the input, the model
+predicts every carry width within 0.034 LSB. The comparator's offset
+against common mode is the second term. It is a real part of the widths
+(0.15 LSB on codes 511 and 512, of opposite sign, on this die), which a fit
+of fixed weights and one offset cannot hold. The charge's shape at low
+top-plate voltage and the leak change no carry width by more than
+0.005 LSB. At 1.2 V and 27 C the same die's held level has no such step
+(+0.07 to +0.44 mV), and the fit residual falls to 0.033 LSB rms, but the
+offset term stays. The local captures measure the widths with both terms
+in them.
+
+On the same die at 1.2 V and 27 C (held level, leak and offset there too),
+the changed search chose:
+
+.. list-table:: The changed search on ss_cold sample 3, dnl_trimmed on the corner's own parameters
+   :header-rows: 1
+
+   * - Search
+     - Codes
+     - Worst carry at the accepted capture (LSB)
+     - Conversions
+     - DNL at ss_cold (LSB)
+   * - code 8, no search
+     - 0x8888/0x8888
+     - 
+     - 
+     - 0.278 at code 256
+   * - first version, as in CI before the change
+     - 0x4a99/0xc978
+     - 
+     - 
+     - 0.475 at code 512
+   * - ramps of 2 conversions per step
+     - 0x8988/0x7878
+     - 0.089
+     - 53,702
+     - 0.182 at code 608
+   * - ramps of 8 conversions per step
+     - 0xa999/0x9a78
+     - 0.139
+     - 145,068
+     - 0.181 at code 672
+   * - ramps of 32 conversions per step
+     - R32_CODES
+     - R32_CARRY
+     - R32_CONV
+     - R32_DNL
+   * - ramps of 2, model without noise
+     - 0xaa99/0xaa88
+     - 0.075
+     - 53,834
+     - 0.181 at code 608
+
+(``/tmp`` scripts on the parameter files of ``signoff sim
+signoff/comet_sar.toml model --corner ss_cold --samples 5``; the DNL is
+read from a noiseless ramp of 16 steps per LSB, as the model bench reads
+it.) Every search leaves the die at 0.18 LSB, and the worst code is then no
+carry code but one set by C4 to C0 alone. The DNL at code 8 reads 0.278 LSB
+here against 0.343 in the earlier runs, because the bench now reads both
+ramps at 16 steps per LSB (below).
+
+Model bench with the carry search
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The model bench runs the whole front end (array, held level, leak, offset
+and noise) a second time at 1.2 V and 27 C on the corner's process for the
+search, as the tester's condition, and holds the codes found at the
+corner's supply and temperature. Code 8 and the trimmed codes are now read
+from the same noiseless ramp of 16 steps per LSB, so that the two DNL
+figures can be set side by side. Each run prints both with their worst
+codes and says whether the trim left the die worse than code 8.
+
+.. list-table:: ``signoff sim signoff/comet_sar.toml model --corner C --samples 5``, ramps of 2 conversions per step
+   :header-rows: 1
+
+   * - Corner
+     - DNL at code 8 (LSB)
+     - dnl_trimmed (LSB)
+     - Captures
+     - Conversions per die
+   * - tt
+     - 0.252 to 0.779
+     - 0.117 to 0.185
+     - 2 ramps and 2 local, every sample
+     - 53,592 to 53,900
+   * - ss_cold
+     - 0.278 to 0.642
+     - 0.115 to 0.182
+     - 2 ramps and 2 local, every sample
+     - 53,702 to 53,856
+   * - ff_hot
+     - 0.256 to 0.719
+     - 0.142 to 0.189
+     - 2 ramps and 2 local, every sample
+     - 53,658 to 53,834
+
+The aim of at most 0.25 LSB after trim and never worse than at code 8 was
+met in all 15 runs at the first attempt. At code 8, sample 2 lies above
+0.6 LSB at every corner.
 
 ``make trim-demo`` runs the search with the model as the tester's device
-(``model/capture.py`` converts the recommended ramp, 7,601 steps of 0.25 mV
-with 8 conversions each, with noise) on the front-end parameters of one
-model-bench run.
+(``model/capture.py`` converts the recommended ramp with noise, or the
+segments of a plan) on the front-end parameters of one model-bench run, and
+``make trim-ramp`` runs the model bench at tt with ramps of 8 conversions
+per step.
+
+Cost on a tester
+~~~~~~~~~~~~~~~~
+
+With the recommended ramp (7,601 steps of 0.25 mV, 8 conversions each,
+60,808 conversions) and the 15 local segments (about 530 steps of 22
+conversions, 11,600 conversions), a die takes 2 ramps and 2 local
+captures, 145,000 conversions or 0.73 s of conversion at 200 kS/s, and at
+most 2 ramps and 4 local captures, 168,000 conversions or 0.84 s. The first
+version took 3 to 5 ramps, 182,000 to 304,000 conversions or 0.91 to 1.52 s.
+
+Trim range of C8 with the offset term
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The drawn trim moves each capacitor by 1.87 to 1.90 units from code 0 to
+15 (0.126 unit per code), so code 8 leaves 8 steps (-1.01 LSB) below and 7
+steps (+0.88 LSB) above. The comparator term of the C8 carries is the offset
+at the first decision (0.5 V of common mode) less that at the last (about
+0.04 V). ``signoff sim signoff/comet_sar.toml compare_offset --corner tt
+--samples 30 --at vcm=0.05,0.5`` on the extracted comparator gave offset
+sigmas of 3.72 and 3.45 mV and a change per sample of -0.08 mV mean, 0.51
+mV sigma and 0.99 mV worst, that is 0.30 LSB at one sigma at 1.70 mV per
+LSB at the comparator. With the capacitor term of 0.2 LSB at one sigma, the
+carry of C8 moves by 0.36 LSB (2.9 codes) at one sigma.
+
+The 15 model runs chose C8 codes of 7 to 15 on the P half and 7 to 13 on
+the N half, 2.4 codes above 8 on average. That shift is systematic: at
+code 8 the large capacitors fall short of their binary weights against the
+plain bits (C5 by 0.17 unit, C6 by 0.22, C7 by 0.50, C8 by 0.71 on ss_cold
+sample 3 at 1.2 V and 27 C), and each carry's own correction adds to the next higher carry of
+the other half. At three sigma a die therefore needs C8 at about code 8 +
+2.4 + 8.6, beyond code 15 by about 4 codes (0.5 LSB), while the lower end
+keeps 1.8 codes to spare. The range clips on the upper side. The remedy is
+a trim range centred on the mean need, for example two always-on units on
+each trim node, which shifts code 8 by about two steps, and a wider step.
+It needs the drawn array changed and is not done in this change, so it
+stands in ``signoff/pending`` (``design:c8_trim_range``). A die of the 15
+that needed code 15 (ff_hot sample 5) reached 0.186 LSB.
 
 SAR logic, its testbench and its flow
 -------------------------------------

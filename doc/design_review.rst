@@ -486,8 +486,8 @@ whole macro, which is not drawn yet; their rows say what has been done.
 
 The design with the drawn comparator and sample switch was reviewed again,
 and so was the plan that answers it, a 2-core CI and a trim judged on its
-carry widths (R30 to R38). R31 to R34 concern CI and are answered here. R30
-and R35 to R38 concern the trim search and are not built yet.
+carry widths (R30 to R38). R31 to R34 concern CI, and R30 and R35 to R38
+the trim search.
 
 .. list-table::
    :header-rows: 1
@@ -509,7 +509,17 @@ and R35 to R38 concern the trim search and are not built yet.
        the measured carry widths.
      - The search on that die without noise and at 2, 8 and 32 conversions
        per step; the 15 model runs with DNL at code 8 beside.
-     - Not built yet.
+     - With each front-end term removed in turn on the model of that die
+       (design notes, what the weight fit missed), the held level of the
+       corner (a 0.5 mV step near 0.5 V of input) accounts for the fit
+       residual (0.102 LSB rms, 0.019 with the held level ideal), and the
+       comparator's offset against common mode adds 0.15 LSB to codes 511
+       and 512 of opposite sign. Charge shape and leak move no carry by
+       more than 0.005 LSB. The search now sets the measured carry widths:
+       0.181 to 0.182 LSB on that die without noise and at 2, 8 and 32
+       conversions per step, against 0.278 at code 8. In the 15 model runs
+       dnl_trimmed is 0.115 to 0.189 LSB and never worse than at code 8
+       (0.252 to 0.779), printed side by side.
    * - R31
      - CI took 252.6 CPU minutes on 8 cores, about 130 minutes on 2, and
        1,406 of the about 1,700 devices of each convert run are sar_ctrl's
@@ -566,7 +576,13 @@ and R35 to R38 concern the trim search and are not built yet.
      - A local capture around the 30 carry codes in a second capture
        format, with its own refusals.
      - Capture cost in the CI table; bad-capture tests of the new format.
-     - Not built yet.
+     - Built as described. 15 segments of about 530 steps at 22
+       conversions per step, about 11,600 conversions a local capture.
+       tests/test_carries.py refuses truncated, garbled and malformed-segment
+       files and captures of other segments, with file and line. A die costs
+       145,000 conversions (0.73 s at 200 kS/s) with the recommended ramps,
+       against 182,000 to 304,000 before; CI's model runs take 53,600 to
+       53,900 conversions a die.
    * - R36
      - Judging the worst DNL of about 1,000 codes compares noise maxima, so
        probe codes could ship.
@@ -574,7 +590,12 @@ and R35 to R38 concern the trim search and are not built yet.
      - Judge only the 30 carry widths, accept within about 0.085 LSB of the
        best, never return probe codes.
      - A noisy synthetic die that confirms within six captures.
-     - Not built yet.
+     - Six noisy dice (carry widths 0.108 LSB rms off the linear model, noise
+       0.108 LSB) accept within six captures with their worst carry within
+       0.085 LSB of the best codes'. A test checks that the returned codes are
+       a local capture's. Every model run accepted at its second local
+       capture. A die drifting by 0.08 LSB per capture is now accepted, a
+       listed miss (design notes, trim procedure).
    * - R37
      - No carry width belongs to one capacitor, so setting all codes at
        once overshoots the top carries.
@@ -582,7 +603,11 @@ and R35 to R38 concern the trim search and are not built yet.
      - Set C5, C6, C7 and C8 in that order, correcting each higher carry by
        the lower codes' moves of the other half.
      - A synthetic die whose offset depends on each decision's common mode.
-     - Not built yet.
+     - Built: C5 to C8 in order, each group corrected by the other half's
+       lower moves. Three dice whose offset moves 0.6 LSB over the
+       conversion, three with known carry departures and the earlier dice
+       end within 0.085 LSB of their best carries; a copy with the carry
+       moves turned fails that bar.
    * - R38
      - The model bench's search uses the corner's own offset, held level
        and leak, and the offset term may clip C8's trim range.
@@ -591,4 +616,10 @@ and R35 to R38 concern the trim search and are not built yet.
        C8's range again with the offset term.
      - dnl_trimmed at ss_cold and ff_hot; the range against three sigma of
        both terms.
-     - Not built yet.
+     - The model bench runs the whole front end at 1.2 V and 27 C for the
+       search. dnl_trimmed is 0.115 to 0.182 LSB at ss_cold and 0.142 to
+       0.189 at ff_hot. The offset change over the conversion is 0.30 LSB at
+       one sigma (30 samples of the extracted comparator). With it and a
+       systematic need of 2.4 codes above 8, C8's range clips on the upper
+       side at three sigma by about 4 codes. Not changed here, in
+       ``signoff/pending``.

@@ -42,11 +42,17 @@ module comet_sar_half_model #(parameter string SIDE = "p") (
   bit  noisy = 0;
 
   // piecewise-linear lookup of column y against rising column x, extended
-  // along the end segments
+  // along the end segments; the search starts from the segment of the last
+  // lookup in that column, because a scan from the first point took half of
+  // the model's run time
+  int hint [4] = '{1, 1, 1, 1};
+
   function automatic real lookup(input int x, input int y, input int count, input real value);
     int index;
-    index = 1;
+    index = hint[x] < count - 1 ? hint[x] : count - 1;
+    while (index > 1 && value < column[x][index - 1]) index--;
     while (index < count - 1 && value > column[x][index]) index++;
+    hint[x] = index;
     return column[y][index - 1] + (column[y][index] - column[y][index - 1])
            * (value - column[x][index - 1]) / (column[x][index] - column[x][index - 1]);
   endfunction

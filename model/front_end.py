@@ -75,8 +75,8 @@ class Stimulus:
         return f"v{name} {name} 0 pwl({pairs})"
 
 
-def build_stimulus(weights_only=False):
-    """Stimulus of the front-end deck; weights_only leaves out the sampled levels and droop."""
+def build_stimulus():
+    """Stimulus of the front-end deck."""
     stimulus = Stimulus()
     names = ["vin_p_src", "vin_n_src", "track_src", "sweep_ctl", "sweep_src", "clk_src"]
     names += [f"sw_{half}{bit}_src" for half in HALVES for bit in range(9)]
@@ -105,11 +105,10 @@ def build_stimulus(weights_only=False):
     time = 280.0 + 2 * SWEEP_NS
 
     # sampled level against the input
-    if not weights_only:
-        for level in SAMPLE_LEVELS:
-            end = stimulus.track(time, level, length=200.0)
-            stimulus.reads["sample"].append((level, end - 1.0, end + 40.0))
-            time += 260.0
+    for level in SAMPLE_LEVELS:
+        end = stimulus.track(time, level, length=200.0)
+        stimulus.reads["sample"].append((level, end - 1.0, end + 40.0))
+        time += 260.0
 
     # bit and trim steps from a plate sampled at STEP_LEVEL; each step goes down
     # and back, so that droop cancels in the mean of the two
@@ -130,16 +129,15 @@ def build_stimulus(weights_only=False):
     time += 20.0
 
     # droop: held at the input, then held 0.47 V below it
-    if not weights_only:
-        end = stimulus.track(time, 0.5, length=200.0)
-        stimulus.reads["droop"].append((end + 50.0, end + 650.0))
-        time = end + 700.0
-        end = stimulus.track(time, 0.9, length=200.0)
-        for half in HALVES:
-            stimulus.set(f"sw_{half}8_src", end + 20.0, 1.0)
-            stimulus.set(f"sw_{half}8_src", end + 850.0, 0.0)
-        stimulus.reads["droop"].append((end + 200.0, end + 800.0))
-        time = end + 900.0
+    end = stimulus.track(time, 0.5, length=200.0)
+    stimulus.reads["droop"].append((end + 50.0, end + 650.0))
+    time = end + 700.0
+    end = stimulus.track(time, 0.9, length=200.0)
+    for half in HALVES:
+        stimulus.set(f"sw_{half}8_src", end + 20.0, 1.0)
+        stimulus.set(f"sw_{half}8_src", end + 850.0, 0.0)
+    stimulus.reads["droop"].append((end + 200.0, end + 800.0))
+    time = end + 900.0
 
     # trimmed bits again at code 0 with the comparator deciding as in a
     # conversion, one half at a time with the other resting below, from C8 down
@@ -264,27 +262,25 @@ def extract(stimulus, times, waves):
             trims.append([full * (1 << group) / 15.0 for group in range(4)])
         unit = sum(bits[bit] for bit in PLAIN) / 31.0
 
-        leak_base = conductance = 0.0
-        if stimulus.reads["droop"]:
-            droop = []
-            for start, stop in stimulus.reads["droop"]:
-                v_start, v_stop = at(times, top[half], start), at(times, top[half], stop)
-                slope = (v_stop - v_start) / ((stop - start) * NS)
-                level = 0.5 * (v_start + v_stop)
-                step = 0.01
-                capacitance = (plate_charge(level + step) - plate_charge(level - step)) / (2 * step)
-                droop.append((at(times, vin[half], stop), level, capacitance * slope))
-            (vin0, top0, leak0), (vin1, top1, leak1) = droop
-            conductance = (leak1 - leak0) / ((vin1 - top1) - (vin0 - top0))
-            leak_base = leak0 - conductance * (vin0 - top0)
+        droop = []
+        for start, stop in stimulus.reads["droop"]:
+            v_start, v_stop = at(times, top[half], start), at(times, top[half], stop)
+            slope = (v_stop - v_start) / ((stop - start) * NS)
+            level = 0.5 * (v_start + v_stop)
+            step = 0.01
+            capacitance = (plate_charge(level + step) - plate_charge(level - step)) / (2 * step)
+            droop.append((at(times, vin[half], stop), level, capacitance * slope))
+        (vin0, top0, leak0), (vin1, top1, leak1) = droop
+        conductance = (leak1 - leak0) / ((vin1 - top1) - (vin0 - top0))
+        leak_base = leak0 - conductance * (vin0 - top0)
 
         halves[half] = {"charge": charge, "sampled": sampled, "bits": bits, "trims": trims, "unit": unit,
                         "leak_base": leak_base, "leak_conductance": conductance}
     return halves
 
 
-def run_array(folder, header_text, netlist, weights_only=False):
-    stimulus = build_stimulus(weights_only)
+def run_array(folder, header_text, netlist):
+    stimulus = build_stimulus()
     vdd = float(next(line.split("=")[1] for line in header_text.splitlines()
                      if line.startswith(".param vdd=")))
     sources = [stimulus.source_line(name_, vdd) for name_ in sorted(stimulus.points)]
@@ -397,18 +393,6 @@ class FrontEnd:
 
     def summary(self):
         return summary(self.halves, self.offsets, self.ktc_uv, self.comparator_uv)
-
-    def with_weights(self, folder, header_text, netlist, label):
-        """A parameter file whose weights and charge come from another supply and temperature."""
-        halves = run_array(os.path.join(folder, "array"), header_text, netlist, weights_only=True)
-        for half in HALVES:
-            halves[half]["sampled"] = self.halves[half]["sampled"]
-            halves[half]["leak_base"] = self.halves[half]["leak_base"]
-            halves[half]["leak_conductance"] = self.halves[half]["leak_conductance"]
-        path = os.path.join(folder, "parameters.txt")
-        write_parameters(path, halves, self.offsets, self.ktc_uv, self.comparator_uv,
-                         f"{label}; sampled level, leakage, offset and noise of {self.label}")
-        return path, halves
 
 
 def main(argv):

@@ -18,15 +18,14 @@ sys.path.insert(0, os.path.join(ROOT, "python"))
 sys.path.insert(0, os.path.join(ROOT, "model"))
 
 import front_end  # noqa: E402
-from comet_sar import linearity, spicerun, trim  # noqa: E402
+from comet_sar import carries, linearity, spicerun, trim  # noqa: E402
 from comet_sar.spicerun import SpiceError  # noqa: E402
 
 LSB_V = 2.0 / 1024
 TRIM_VDD = 1.2
 TRIM_TEMP = 27.0
 RAMP_LIMIT_V = 0.96
-TRIMMED_STEPS_PER_LSB = 16
-UNTRIMMED_STEPS_PER_LSB = 8
+STEPS_PER_LSB = 16
 SINE_COUNT = 2048
 SINE_CYCLES = 67
 SINE_BACKOFF = 0.97
@@ -84,26 +83,28 @@ def trim_search(folder, params, die, seed, repeats):
     os.makedirs(captures, exist_ok=True)
     template = (f"{sys.executable} {os.path.join(ROOT, 'model', 'capture.py')} --params {params} --die {die}"
                 f" --repeats {repeats} --seed {seed} --trim-p {{trim_p}} --trim-n {{trim_n}} --capture {{capture}}")
-    device = trim.command_device(template, die, captures)
+    device, local_device = trim.command_devices(template, template + " --segments {segments}", die, captures)
     taken = []
 
-    def model_die(trim_p, trim_n):
-        try:
-            capture = device(trim_p, trim_n)
-        except trim.TrimError as error:
-            raise ModelError(f"the model could not take a capture: {error}") from None
-        taken.append(capture)
-        return capture
+    def guarded(take):
+        def model_die(*arguments):
+            try:
+                capture = take(*arguments)
+            except trim.TrimError as error:
+                raise ModelError(f"the model could not take a capture: {error}") from None
+            taken.append(capture)
+            return capture
+        return model_die
 
     lines = []
     try:
-        result = trim.search(model_die, die, log=lines.append)
+        result = trim.search(guarded(device), guarded(local_device), die, log=lines.append)
     except trim.TrimError as refusal:
         if not taken:
             raise ModelError(f"the trim search took no capture: {refusal}") from None
         last = taken[-1]
-        return (trim.trim_word(last.trim_p), trim.trim_word(last.trim_n)), lines, str(refusal), len(taken)
-    return (trim.trim_word(result.trim_p), trim.trim_word(result.trim_n)), lines, None, len(taken)
+        return (trim.trim_word(last.trim_p), trim.trim_word(last.trim_n)), lines, str(refusal), taken
+    return (trim.trim_word(result.trim_p), trim.trim_word(result.trim_n)), lines, None, taken
 
 
 def ramp(model, name, params, words, steps_per_lsb):
@@ -125,6 +126,24 @@ def linearity_of(inputs, codes):
     _, worst_dnl = linearity.worst(linearity.dnl(levels))
     _, worst_inl = linearity.worst(linearity.edge_inl(levels))
     return abs(worst_dnl), abs(worst_inl), levels, linearity.missing_codes(codes)
+
+
+def dnl_beside(untrimmed, trimmed):
+    """DNL at code 8 and after trim, side by side, and whether the trim left the die worse."""
+    lines = []
+    for name, levels in (("code 8", untrimmed), ("trimmed", trimmed)):
+        dnl = linearity.dnl(levels)
+        code, worst = linearity.worst(dnl)
+        carry_code, carry = linearity.worst(dnl[carries.CARRY_CODES])
+        lines.append(f"# dnl {name:8s} {abs(worst):.3f} LSB ({worst:+.3f} at code {code}), worst carry code "
+                     f"{carries.CARRY_CODES[carry_code]} {carry:+.3f}")
+    before = abs(linearity.worst(linearity.dnl(untrimmed))[1])
+    after = abs(linearity.worst(linearity.dnl(trimmed))[1])
+    if after > before:
+        lines.append(f"# the trim leaves this die worse than code 8, by {after - before:.3f} LSB of DNL")
+    else:
+        lines.append(f"# the trim leaves this die no worse than code 8 ({before - after:.3f} LSB less DNL)")
+    return lines
 
 
 def enob(codes):
@@ -153,16 +172,17 @@ def main(argv):
         for line in front.summary():
             print(line)
 
-        # trim search at the tester's supply and temperature
+        # trim search at the tester's supply and temperature, with every
+        # front-end bench run there on the corner's process
         if float(corner["vdd"]) == TRIM_VDD and float(corner["temp"]) == TRIM_TEMP:
             trim_params = front.path
         else:
             trim_header = spicerun.header_at(corner["header"], TRIM_VDD, TRIM_TEMP)
-            trim_params, halves = front.with_weights(os.path.join(folder, "front_end_trim"), trim_header,
-                                                     corner["netlist"], f"{label} at 1.2 V and 27 C")
-            print("# weights at 1.2 V and 27 C for the trim search, bits C8..C0 at trim 0 (units): "
-                  + " / ".join(" ".join(f"{q / halves[half]['unit']:.3f}" for q in halves[half]["bits"][::-1])
-                               for half in front_end.HALVES))
+            trim_front = front_end.FrontEnd(os.path.join(folder, "front_end_trim"), trim_header,
+                                            corner["netlist"], f"{label} at 1.2 V and 27 C")
+            trim_params = trim_front.path
+            for line in trim_front.summary():
+                print("# at 1.2 V and 27 C for the trim search:" + line[1:])
 
         model = Model(os.path.join(folder, "model"))
         die = f"model_{corner['corner']}_{seed}"
@@ -171,9 +191,9 @@ def main(argv):
         for line in search_log:
             print(f"# trim search: {line}")
 
-        inputs, codes = ramp(model, "ramp_untrimmed", front.path, (0x8888, 0x8888), UNTRIMMED_STEPS_PER_LSB)
-        dnl_untrimmed, inl_untrimmed, _, missing_untrimmed = linearity_of(inputs, codes)
-        inputs, codes = ramp(model, "ramp_trimmed", front.path, words, TRIMMED_STEPS_PER_LSB)
+        inputs, codes = ramp(model, "ramp_untrimmed", front.path, (0x8888, 0x8888), STEPS_PER_LSB)
+        dnl_untrimmed, inl_untrimmed, levels_untrimmed, missing_untrimmed = linearity_of(inputs, codes)
+        inputs, codes = ramp(model, "ramp_trimmed", front.path, words, STEPS_PER_LSB)
         dnl_trimmed, inl_trimmed, levels, missing_trimmed = linearity_of(inputs, codes)
 
         # the tester's own analysis of a capture that the model wrote
@@ -194,16 +214,23 @@ def main(argv):
                                               f"+cycles={SINE_CYCLES}", f"+amplitude={amplitude:.6f}",
                                               f"+trim_p={words[0]:04x}", f"+trim_n={words[1]:04x}"], seed)
         bits, sinad = enob([int(line) for line in sine])
+        beside = dnl_beside(levels_untrimmed, levels)
     except (SpiceError, ModelError, linearity.LinearityError, trim.CaptureError, OSError, ValueError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
 
+    ramps = sum(isinstance(capture, trim.Capture) for capture in captures)
+    conversions = sum(capture.codes.size if isinstance(capture, trim.Capture) else capture.plan().conversions()
+                      for capture in captures)
     if refusal:
-        print(f"# trim search refused the die after {captures} captures: {refusal}")
+        print(f"# trim search refused the die after {len(captures)} captures: {refusal}")
         print(f"# dnl_trimmed is given at the codes of its last capture: TRIM_P 0x{words[0]:04x}, TRIM_N 0x{words[1]:04x}")
     else:
-        print(f"# trim search at 1.2 V and 27 C chose TRIM_P 0x{words[0]:04x}, TRIM_N 0x{words[1]:04x} in {captures} "
-              f"captures of {repeats} conversions per step")
+        print(f"# trim search at 1.2 V and 27 C chose TRIM_P 0x{words[0]:04x}, TRIM_N 0x{words[1]:04x} in {ramps} ramp "
+              f"captures of {repeats} conversions per step and {len(captures) - ramps} local captures of "
+              f"{trim.LOCAL_REPEATS}, {conversions} conversions in all")
+    for line in beside:
+        print(line)
     print(f"# missing codes: untrimmed {missing_untrimmed or 'none'}, trimmed {missing_trimmed or 'none'}")
     print(f"# sine at {amplitude:.4f} V ({20 * math.log10(SINE_BACKOFF):.2f} dB below the {full_scale:.4f} V "
           f"full scale), SINAD {sinad:.2f} dB, with kT/C and comparator noise from .noise (estimates)")

@@ -140,3 +140,23 @@ def test_linearity_of_a_known_wide_code():
     dnl, inl, _, missing = run_model.linearity_of(list(inputs), codes)
     assert dnl == pytest.approx(0.4, abs=0.12)
     assert missing == []
+
+
+def test_local_capture_of_an_ideal_die(tmp_path):
+    sys.path.insert(0, os.path.join(ROOT, "python"))
+    from comet_sar import carries
+
+    params = parameters(tmp_path / "ideal.txt")
+    levels = {code: (code - 512) * LSB for pair in carries.PAIRS for code in (pair - 1, pair, pair + 1)}
+    plan = carries.plan_segments(levels, LSB, LSB / 8, 4)
+    carries.write_plan(tmp_path / "plan.seg", plan)
+    capture = tmp_path / "local.cap"
+    result = subprocess.run([sys.executable, os.path.join(ROOT, "model", "capture.py"), "--params", str(params),
+                             "--trim-p", "0x8888", "--trim-n", "0x8888", "--segments", str(tmp_path / "plan.seg"),
+                             "--capture", str(capture), "--die", "W01_D001"],
+                            capture_output=True, text=True, env=dict(os.environ, OPENBLAS_NUM_THREADS="1"))
+    assert result.returncode == 0, result.stderr
+    local = carries.read_local_capture(capture)
+    carries.check_plan(local, plan)
+    widths = carries.carry_widths(local)
+    assert np.max(np.abs(widths.errors())) <= 0.13

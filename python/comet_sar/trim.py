@@ -13,16 +13,15 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
-from comet_sar import linearity
+from comet_sar import carries, linearity
+from comet_sar.carries import CODE, DIE_NAME, CaptureError, check_trim, parse_header
 from comet_sar.linearity import CODES, LinearityError, TRIMMED
 
 CAPTURE_TITLE = "comet_sar trim capture"
 CAPTURE_VERSION = 1
 RESULT_TITLE = "comet_sar trim result"
-RESULT_VERSION = 1
+RESULT_VERSION = 2
 HEADER = ("die", "trim_p", "trim_n", "ramp_start", "ramp_step", "ramp_count", "repeats")
-DIE_NAME = re.compile(r"^[A-Za-z0-9_.+-]+$")
-CODE = re.compile(r"^-?[0-9]+$")
 
 NOMINAL_CODE = 8
 TRIM_CODES = 16
@@ -36,9 +35,13 @@ STEP_RANGE_LSB = (0.02, 0.5)
 HYSTERESIS_STEPS = 0.5
 MAX_CAPTURES = 6
 
-
-class CaptureError(ValueError):
-    """A capture file that cannot be used, with its file and line."""
+# local captures: one carry width to about 0.03 LSB, and the band within
+# which a capture's worst carry counts as good as the best one's
+LOCAL_REPEATS = 22
+SEGMENT_MARGIN_LSB = 1.25
+ACCEPT_LSB = 0.085
+CARRY_HYSTERESIS_STEPS = 0.25
+FULL_CAPTURES = 2
 
 
 class TrimError(RuntimeError):
@@ -54,16 +57,6 @@ def trim_word(codes):
 
 def word_codes(word):
     return [word >> shift & 15 for shift in (12, 8, 4, 0)]
-
-
-def check_trim(name, codes):
-    codes = list(codes)
-    if len(codes) != len(TRIMMED):
-        raise ValueError(f"{name} needs {len(TRIMMED)} codes (C8 first), got {len(codes)}")
-    for code in codes:
-        if isinstance(code, bool) or not isinstance(code, (int, np.integer)) or not 0 <= code < TRIM_CODES:
-            raise ValueError(f"{name} code {code!r} is not a 4-bit code")
-    return [int(code) for code in codes]
 
 
 @dataclass
@@ -112,33 +105,12 @@ def write_capture(path, die, trim_p, trim_n, inputs, codes_per_step):
         stream.write("\n".join(lines) + "\n")
 
 
-def parse_header(key, text, fail):
-    words = text.split()
-    if key == "die":
-        if len(words) != 1 or not DIE_NAME.match(words[0]):
-            fail(f"die name {text!r} must be one word of letters, digits and _.+-")
-        return words[0]
-    if key in ("trim_p", "trim_n"):
-        if len(words) != len(TRIMMED) or not all(CODE.match(word) and 0 <= int(word) < TRIM_CODES for word in words):
-            fail(f"{key} needs {len(TRIMMED)} codes from 0 to 15 (C8 first), got {text!r}")
-        return [int(word) for word in words]
-    if len(words) != 1:
-        fail(f"{key} needs one value, got {text!r}")
-    if key in ("ramp_count", "repeats"):
-        if not CODE.match(words[0]) or int(words[0]) < (2 if key == "ramp_count" else 1):
-            fail(f"{key} {words[0]!r} is not a count")
-        return int(words[0])
-    try:
-        value = float(words[0])
-    except ValueError:
-        value = math.nan
-    if not math.isfinite(value) or (key == "ramp_step" and value <= 0):
-        fail(f"{key} {words[0]!r} is not a {'positive ' if key == 'ramp_step' else ''}number")
-    return value
-
-
 def read_capture(path):
-    """Capture from its file, or CaptureError naming the file, line and fault."""
+    """Capture from its file, or CaptureError naming the file, line and fault.
+
+    A version-2 file is a local capture of the carry codes and is read by
+    comet_sar.carries.
+    """
     def fail(line, what):
         raise CaptureError(f"{path}:{line}: {what}")
 
@@ -159,8 +131,11 @@ def read_capture(path):
     title = lines[0].split()
     if " ".join(title[:3]) != CAPTURE_TITLE or len(title) != 4:
         fail(1, f"first line must be '{CAPTURE_TITLE} {CAPTURE_VERSION}'")
+    if title[3] == str(carries.LOCAL_VERSION):
+        return carries.read_local_capture(path)
     if title[3] != str(CAPTURE_VERSION):
-        fail(1, f"capture version {title[3]!r}, this reader knows version {CAPTURE_VERSION}")
+        fail(1, f"capture version {title[3]!r}, this reader knows versions {CAPTURE_VERSION} and "
+                f"{carries.LOCAL_VERSION}")
 
     # header
     header = {}
@@ -242,6 +217,7 @@ class Analysis:
     gain: float
     slope: float
     weights: linearity.WeightFit
+    levels: np.ndarray
 
     def errors(self, lsb=None):
         """Trimmed capacitors against their carry targets, in LSB, P C8..C5 then N C8..C5."""
@@ -276,7 +252,7 @@ def analyse(capture):
     return Analysis(first, last, dnl, dnl_code, dnl_worst, inl, float(capture.inputs[inl_step]), inl_worst,
                     inl_edges, inl_edges_code, inl_edges_worst,
                     linearity.missing_codes(capture.codes), offset_lsb, 1e3 * offset_lsb / slope,
-                    slope * 2.0 / CODES, slope, weights)
+                    slope * 2.0 / CODES, slope, weights, levels)
 
 
 def signed(values, width=6, digits=2):
@@ -320,14 +296,16 @@ class Search:
     captures: list = field(default_factory=list)
     analyses: list = field(default_factory=list)
     errors: list = field(default_factory=list)
-
-    @property
-    def final(self):
-        return self.analyses[-1]
+    widths: list = field(default_factory=list)
+    accepted: carries.CarryWidths = None
 
     @property
     def untrimmed(self):
         return self.analyses[0]
+
+    def conversions(self):
+        return sum(capture.codes.size if isinstance(capture, Capture) else capture.plan().conversions()
+                   for capture in self.captures)
 
 
 def measured_step(history):
@@ -399,41 +377,108 @@ def choose(history, step):
     return chosen
 
 
+def label_index(half, bit):
+    return 4 * half + TRIMMED.index(bit)
+
+
+def weight_index(half, bit):
+    """Column of a trimmed capacitor in linearity.edge_terms, P C0..C8 then N C0..C8."""
+    return half * linearity.CAPACITORS + bit
+
+
+def predict_levels(reference, codes, step, lsb):
+    """Edges of the carry pairs at new codes, from edges measured at other codes and the trim step."""
+    levels = {}
+    for code, (level, captured) in reference.items():
+        terms = linearity.edge_terms(code)
+        shift = sum(terms[weight_index(half, bit)] * (codes[label_index(half, bit)] - captured[label_index(half, bit)])
+                    for half in (0, 1) for bit in TRIMMED)
+        levels[code] = level + shift * step * lsb
+    return levels
+
+
+def carry_moves(codes, widths, step):
+    """Codes that centre each carry group, from C5 up, and each group's predicted centre after the move.
+
+    A carry code is as wide as its own capacitor less the lower capacitors of
+    the other half, so each group is corrected by the moves already chosen
+    for the other half's lower codes.
+    """
+    chosen = list(codes)
+    centres = [0.0] * len(LABELS)
+    for bit in sorted(TRIMMED):
+        for half in (0, 1):
+            index = label_index(half, bit)
+            errors = widths.group(LABELS[index])
+            lower = sum(chosen[label_index(1 - half, other)] - codes[label_index(1 - half, other)]
+                        for other in TRIMMED if other < bit)
+            centre = 0.5 * (errors.max() + errors.min()) - step * lower
+            move = int(np.clip(-round(centre / step), -codes[index], TRIM_CODES - 1 - codes[index]))
+            if abs(centre) - abs(centre + move * step) <= CARRY_HYSTERESIS_STEPS * step:
+                move = 0
+            chosen[index] = codes[index] + move
+            centres[index] = centre + move * step
+    return chosen, centres
+
+
 def take(device, die, codes):
     trim_p, trim_n = codes[:4], codes[4:]
     capture = device(list(trim_p), list(trim_n))
     if isinstance(capture, (str, os.PathLike)):
         capture = read_capture(capture)
     if not isinstance(capture, Capture):
-        raise TrimError(f"the device returned {type(capture).__name__}, not a capture")
+        raise TrimError(f"the device returned {type(capture).__name__}, not a ramp capture")
+    check_capture(capture, die, trim_p, trim_n)
+    return capture
+
+
+def take_local(device, die, codes, plan):
+    trim_p, trim_n = codes[:4], codes[4:]
+    capture = device(list(trim_p), list(trim_n), plan)
+    if isinstance(capture, (str, os.PathLike)):
+        capture = read_capture(capture)
+    if not isinstance(capture, carries.LocalCapture):
+        raise TrimError(f"the local device returned {type(capture).__name__}, not a local capture")
+    check_capture(capture, die, trim_p, trim_n)
+    carries.check_plan(capture, plan)
+    return capture
+
+
+def check_capture(capture, die, trim_p, trim_n):
     if capture.trim_p != list(trim_p) or capture.trim_n != list(trim_n):
         raise CaptureError(
             f"{capture.path}: trim_p {capture.trim_p} and trim_n {capture.trim_n} applied, "
             f"{list(trim_p)} and {list(trim_n)} asked for")
     if die is not None and capture.die != die:
         raise CaptureError(f"{capture.path}: die {capture.die}, {die} expected")
-    return capture
 
 
-def search(device, die=None, max_captures=MAX_CAPTURES, log=None):
-    """Trim codes for one die, from captures that device(trim_p, trim_n) returns.
+def search(device, local_device, die=None, max_captures=MAX_CAPTURES, log=None):
+    """Trim codes for one die, from ramp captures and local captures of its carry codes.
 
-    The device returns a Capture or the path of a capture file. The search
-    starts at code 8, probes every capacitor by at least three codes to measure
-    the step, and then moves each to its code of least estimated error until a
-    capture at the chosen codes chooses them again.
+    device(trim_p, trim_n) returns a ramp capture and local_device(trim_p,
+    trim_n, plan) a local capture of the plan's segments, each as a capture
+    or the path of its file. Two ramps set the codes coarsely from the fitted
+    weights: one at code 8, and a probe that moves every capacitor by at
+    least three codes, so that the step per code is measured. Local captures
+    then set the 30 carry widths, C5 first, and the codes of a later local
+    capture are accepted when its worst carry lies within ACCEPT_LSB of the
+    best local capture's. Only codes that a local capture measured are
+    returned.
     """
-    if max_captures < 3:
-        raise ValueError("the search needs at least three captures")
+    if max_captures < FULL_CAPTURES + 1:
+        raise ValueError(f"the search needs at least {FULL_CAPTURES + 1} captures")
     codes = [NOMINAL_CODE] * len(LABELS)
     history = []
-    captures, analyses = [], []
-    for number in range(1, max_captures + 1):
+    result = Search(die, [], [], 0.0)
+
+    # coarse codes from the weight fit
+    for number in range(1, FULL_CAPTURES + 1):
         capture = take(device, die, codes)
         analysis = analyse(capture)
         die = capture.die
-        captures.append(capture)
-        analyses.append(analysis)
+        result.captures.append(capture)
+        result.analyses.append(analysis)
 
         # The target is the average unit of the array at code 8, carried to later
         # captures by the untrimmed capacitors, because every code change moves
@@ -443,28 +488,68 @@ def search(device, die=None, max_captures=MAX_CAPTURES, log=None):
         errors = analysis.errors(ratio * analysis.weights.lsb_untrimmed())
         history.append((list(codes), errors))
         if log:
-            log(f"capture {number}: trim_p 0x{trim_word(codes[:4]):04x} trim_n 0x{trim_word(codes[4:]):04x}"
+            log(f"capture {number}: ramp, trim_p 0x{trim_word(codes[:4]):04x} trim_n 0x{trim_word(codes[4:]):04x}"
                 f"  dnl {abs(analysis.dnl_worst):.3f}  inl {abs(analysis.inl_worst):.3f}"
                 f"  errors P {signed(errors[:4])}  N {signed(errors[4:])}")
-
         if number == 1:
-            chosen = probe(errors)
+            codes = probe(errors)
         else:
-            step = measured_step(history)
-            chosen = choose(history, step)
-            if chosen == codes:
-                return Search(die, codes[:4], codes[4:], step, captures, analyses,
-                              [entry[1] for entry in history])
+            result.step = step = measured_step(history)
+            ramp_codes, codes = codes, choose(history, step)
+
+    # carry widths from local captures
+    lsb = (analysis.levels[analysis.last] - analysis.levels[analysis.first]) / (analysis.last - analysis.first)
+    needed = sorted({pair + offset for pair in carries.PAIRS for offset in (-1, 0, 1)})
+    reference = {code: (float(analysis.levels[code]), ramp_codes) for code in needed}
+    ramp_step = capture.step
+    measured = []
+    while len(result.captures) < max_captures:
+        plan = carries.plan_segments(predict_levels(reference, codes, step, lsb), lsb, ramp_step,
+                                     LOCAL_REPEATS, SEGMENT_MARGIN_LSB)
+        capture = take_local(local_device, die, codes, plan)
+        widths = carries.carry_widths(capture)
+        result.captures.append(capture)
+        result.widths.append(widths)
+        worst_code, worst = widths.worst()
+        measured.append((list(codes), abs(worst), widths))
+        best = min(measured, key=lambda entry: entry[1])
+        chosen, centres = carry_moves(codes, widths, step)
+        if log:
+            middles = [0.5 * (widths.group(label).max() + widths.group(label).min()) for label in LABELS]
+            log(f"capture {len(result.captures)}: local, trim_p 0x{trim_word(codes[:4]):04x}"
+                f" trim_n 0x{trim_word(codes[4:]):04x}  carry {abs(worst):.3f} at {worst_code}"
+                f"  centres P {signed(middles[:4])}  N {signed(middles[4:])}")
+
+        # the first local capture always sets the codes; a later one is accepted
+        # when its worst carry is as good as the best one's, within ACCEPT_LSB
+        if len(measured) == 1:
+            accepted = chosen == codes
+        else:
+            accepted = abs(worst) <= best[1] + ACCEPT_LSB
+        if accepted:
+            result.trim_p, result.trim_n = codes[:4], codes[4:]
+            result.accepted = widths
+            result.die = die
+            result.errors = [entry[1] for entry in history]
+            return result
+
+        if chosen == codes:
+            chosen = list(best[0])
+        for code, level in widths.levels.items():
+            if code in reference:
+                reference[code] = (level, list(codes))
         codes = chosen
 
     raise TrimError(f"no convergence in {max_captures} captures: the last capture had "
-                    f"{history[-1][0]} and the search then chose {codes}")
+                    f"{measured[-1][0] if measured else history[-1][0]} and the search then chose {codes}")
 
 
 # result file
 
 def result_lines(result):
-    final, untrimmed = result.final, result.untrimmed
+    untrimmed, widths = result.untrimmed, result.accepted
+    code, worst = widths.worst()
+    centres = [0.5 * (widths.group(label).max() + widths.group(label).min()) for label in LABELS]
     return [f"{RESULT_TITLE} {RESULT_VERSION}",
             f"die {result.die}",
             f"trim_p 0x{trim_word(result.trim_p):04x}",
@@ -473,15 +558,15 @@ def result_lines(result):
             "codes_n " + " ".join(map(str, result.trim_n)),
             f"step_lsb {result.step:.4f}",
             f"captures {len(result.captures)}",
-            f"dnl_lsb {abs(final.dnl_worst):.3f}",
-            f"inl_lsb {abs(final.inl_worst):.3f}",
-            f"inl_edges_lsb {abs(final.inl_edges_worst):.3f}",
+            f"conversions {result.conversions()}",
+            f"carry_dnl_lsb {abs(worst):.3f}",
+            f"carry_code {code}",
+            "carry_centre_p_lsb " + " ".join(f"{value:+.3f}" for value in centres[:4]),
+            "carry_centre_n_lsb " + " ".join(f"{value:+.3f}" for value in centres[4:]),
             f"dnl_untrimmed_lsb {abs(untrimmed.dnl_worst):.3f}",
             f"inl_untrimmed_lsb {abs(untrimmed.inl_worst):.3f}",
             f"inl_edges_untrimmed_lsb {abs(untrimmed.inl_edges_worst):.3f}",
-            "missing " + (" ".join(map(str, final.missing)) if final.missing else "none"),
-            "error_p_lsb " + " ".join(f"{value:+.3f}" for value in result.errors[-1][:4]),
-            "error_n_lsb " + " ".join(f"{value:+.3f}" for value in result.errors[-1][4:])]
+            "missing_untrimmed " + (" ".join(map(str, untrimmed.missing)) if untrimmed.missing else "none")]
 
 
 def read_result(path):
@@ -515,19 +600,28 @@ def read_result(path):
 
 # command line
 
-def command_device(template, die, folder):
-    """A device that runs the tester's command for each capture."""
-    if "{capture}" not in template:
-        raise TrimError("the device command has no {capture} placeholder")
+def command_devices(template, local_template, die, folder):
+    """The ramp device and the local device that run the tester's commands, numbering captures in turn."""
+    for name, text, needed in (("device", template, ("{capture}",)),
+                               ("local device", local_template, ("{capture}", "{segments}"))):
+        for placeholder in needed:
+            if placeholder not in text:
+                raise TrimError(f"the {name} command has no {placeholder} placeholder")
     numbers = itertools.count(1)
 
-    def device(trim_p, trim_n):
-        path = os.path.join(folder, f"{die}_{next(numbers)}.cap")
-        if os.path.exists(path):
-            os.remove(path)
-        command = (template.replace("{trim_p}", f"0x{trim_word(trim_p):04x}")
+    def run(text, trim_p, trim_n, plan=None):
+        number = next(numbers)
+        path = os.path.join(folder, f"{die}_{number}.cap")
+        segments = os.path.join(folder, f"{die}_{number}.seg")
+        for old in (path, segments):
+            if os.path.exists(old):
+                os.remove(old)
+        if plan is not None:
+            carries.write_plan(segments, plan)
+        command = (text.replace("{trim_p}", f"0x{trim_word(trim_p):04x}")
                    .replace("{trim_n}", f"0x{trim_word(trim_n):04x}")
                    .replace("{die}", shlex.quote(die))
+                   .replace("{segments}", shlex.quote(segments))
                    .replace("{capture}", shlex.quote(path)))
         result = subprocess.run(command, shell=True, stdin=subprocess.DEVNULL, capture_output=True, text=True)
         if result.returncode != 0:
@@ -538,12 +632,39 @@ def command_device(template, die, folder):
             raise TrimError(f"device command wrote no capture: {command}")
         return read_capture(path)
 
-    return device
+    def device(trim_p, trim_n):
+        return run(template, trim_p, trim_n)
+
+    def local_device(trim_p, trim_n, plan):
+        return run(local_template, trim_p, trim_n, plan)
+
+    return device, local_device
+
+
+def local_report(capture, widths):
+    code, worst = widths.worst()
+    lines = [f"capture  {capture.path}",
+             f"die      {capture.die}",
+             f"trim_p   0x{trim_word(capture.trim_p):04x} ({' '.join(map(str, capture.trim_p))})",
+             f"trim_n   0x{trim_word(capture.trim_n):04x} ({' '.join(map(str, capture.trim_n))})",
+             f"local    {len(capture.starts)} segments of {1e3 * capture.step:.4g} mV steps,"
+             f" {capture.repeats} repeats, {capture.plan().conversions()} conversions",
+             f"lsb      {1e3 * widths.lsb:.4f} mV, slope of the measured edges",
+             f"carry    {abs(worst):.3f} LSB ({worst:+.3f} at code {code})",
+             "width error of each carry code, LSB"]
+    for label, codes in carries.GROUPS:
+        errors = widths.group(label)
+        lines.append(f"  {label}  " + "  ".join(f"{code}:{error:+.3f}" for code, error in zip(codes, errors)))
+    return lines
 
 
 def run_analyse(arguments):
     capture = read_capture(arguments.capture)
-    for line in report(capture, analyse(capture)):
+    if isinstance(capture, carries.LocalCapture):
+        lines = local_report(capture, carries.carry_widths(capture))
+    else:
+        lines = report(capture, analyse(capture))
+    for line in lines:
         print(line)
 
 
@@ -552,8 +673,8 @@ def run_search(arguments):
         raise TrimError(f"die name {arguments.die!r} must be one word of letters, digits and _.+-")
 
     def trim(folder):
-        device = command_device(arguments.device, arguments.die, folder)
-        return search(device, arguments.die, arguments.max_captures, log=print)
+        device, local_device = command_devices(arguments.device, arguments.local_device, arguments.die, folder)
+        return search(device, local_device, arguments.die, arguments.max_captures, log=print)
 
     if arguments.captures:
         os.makedirs(arguments.captures, exist_ok=True)
@@ -573,7 +694,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m comet_sar.trim", description=__doc__)
     commands = parser.add_subparsers(dest="command", required=True)
 
-    command = commands.add_parser("analyse", help="linearity and weight errors of one capture")
+    command = commands.add_parser("analyse", help="linearity and weight errors of a ramp capture, "
+                                                  "or the carry widths of a local capture")
     command.add_argument("capture")
     command.set_defaults(run=run_analyse)
 
@@ -581,6 +703,9 @@ def main(argv=None):
     command.add_argument("--device", required=True,
                          help="shell command that applies the ramp with {trim_p} and {trim_n} "
                               "(16-bit hex words) and writes {capture}, {die} is also filled in")
+    command.add_argument("--local-device", required=True,
+                         help="shell command that converts the segments listed in the file {segments} "
+                              "at {trim_p} and {trim_n} and writes the local capture {capture}")
     command.add_argument("--die", required=True)
     command.add_argument("--out", required=True, help="result file")
     command.add_argument("--captures", help="folder that keeps the captures (default: removed)")
@@ -588,8 +713,8 @@ def main(argv=None):
     command.set_defaults(run=run_search)
 
     arguments = parser.parse_args(argv)
-    if arguments.command == "search" and arguments.max_captures < 3:
-        parser.error("--max-captures must be at least 3")
+    if arguments.command == "search" and arguments.max_captures < FULL_CAPTURES + 1:
+        parser.error(f"--max-captures must be at least {FULL_CAPTURES + 1}")
     try:
         arguments.run(arguments)
     except (CaptureError, TrimError, OSError) as error:
