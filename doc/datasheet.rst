@@ -481,9 +481,9 @@ The model bench runs this search on the model of each die at 1.2 V and
 with its noise estimates, and judges dnl_trimmed at the codes it chooses,
 at the corner's supply and temperature. It prints the DNL at code 8 beside
 it. With the recommended ramp of 8 conversions per step (``make
-trim-ramp``, the five mismatch samples at tt) the search took TRAMP_CAPTURES
-on every die, and DNL on a noiseless ramp of the model fell from
-TRAMP_UNTRIMMED LSB at code 8 to TRAMP_TRIMMED LSB at the chosen codes.
+trim-ramp``, the five mismatch samples at tt) the search took 2 ramps and 2 local captures
+on four dice and 2 ramps and 1 local capture on the fifth, and DNL on a noiseless ramp of the model fell from
+0.25 to 0.78 LSB at code 8 to 0.12 to 0.19 LSB at the chosen codes.
 
 .. list-table:: ``make trim-ramp``
    :header-rows: 1
@@ -492,7 +492,26 @@ TRAMP_UNTRIMMED LSB at code 8 to TRAMP_TRIMMED LSB at the chosen codes.
      - TRIM_P
      - TRIM_N
      - DNL after trim (LSB)
-TRAMP_ROWS
+   * - 1
+     - 0xa889
+     - 0xb9a9
+     - 0.119
+   * - 2
+     - 0x9988
+     - 0xabaa
+     - 0.184
+   * - 3
+     - 0x8a98
+     - 0x9979
+     - 0.185
+   * - 4
+     - 0xa987
+     - 0xaa9a
+     - 0.185
+   * - 5
+     - 0xdaa9
+     - 0xbc98
+     - 0.117
 
 Integration
 -----------

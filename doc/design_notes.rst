@@ -925,10 +925,10 @@ the changed search chose:
      - 145,068
      - 0.181 at code 672
    * - ramps of 32 conversions per step
-     - R32_CODES
-     - R32_CARRY
-     - R32_CONV
-     - R32_DNL
+     - 0x8a98/0x8978
+     - 0.096 (first local capture)
+     - 498,190
+     - 0.182 at code 32
    * - ramps of 2, model without noise
      - 0xaa99/0xaa88
      - 0.075

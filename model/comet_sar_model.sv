@@ -71,9 +71,12 @@ module comet_sar_half_model #(parameter string SIDE = "p") (
 
   // charge a bit moves when its bottom plate falls from VREF to VSS, with
   // its trim groups that are set; the sums are kept per bit and renewed when
-  // the trim changes, because summing the groups at every settle took about
-  // a third of the model's run time in Icarus
+  // the trim changes, and the switched charge is kept and renewed when a
+  // switch moves, because summing either at every settle took a third or
+  // more of the model's run time in Icarus
   real bit_total [9];
+  real switched = 0.0;
+  logic [15:0] summed_trim;
 
   task automatic sum_bits();
     for (int bit_index = 0; bit_index < 9; bit_index++) begin
@@ -170,6 +173,8 @@ module comet_sar_half_model #(parameter string SIDE = "p") (
     offset_cm[0] = 0.5;
     if ($value$plusargs("params=%s", path)) load(path);
     sum_bits();
+    summed_trim = trim;
+    switched = switched_charge();
     if ($value$plusargs("seed=%d", seed)) seed = seed * 2 + (SIDE == "n");
     noisy = $test$plusargs("noise");
   end
@@ -182,7 +187,7 @@ module comet_sar_half_model #(parameter string SIDE = "p") (
 
   task automatic settle();
     update_leak();
-    if (floating) top = plate_voltage(held_charge - switched_charge() + leaked);
+    if (floating) top = plate_voltage(held_charge - switched + leaked);
     else top = vin;
   endtask
 
@@ -199,8 +204,14 @@ module comet_sar_half_model #(parameter string SIDE = "p") (
     top = vin;
   end
 
-  always @(trim) sum_bits();
-  always @(sw or trim) if (floating) settle();
+  always @(sw or trim) begin
+    if (trim !== summed_trim) begin
+      sum_bits();
+      summed_trim = trim;
+    end
+    switched = switched_charge();
+    if (floating) settle();
+  end
   always @(vin) if (!floating) top = vin;
 
   // the comparator reads the plate through this task, so droop is current

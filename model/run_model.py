@@ -227,8 +227,8 @@ def main(argv):
         print(f"# dnl_trimmed is given at the codes of its last capture: TRIM_P 0x{words[0]:04x}, TRIM_N 0x{words[1]:04x}")
     else:
         print(f"# trim search at 1.2 V and 27 C chose TRIM_P 0x{words[0]:04x}, TRIM_N 0x{words[1]:04x} in {ramps} ramp "
-              f"captures of {repeats} conversions per step and {len(captures) - ramps} local captures of "
-              f"{trim.LOCAL_REPEATS}, {conversions} conversions in all")
+              f"captures of {repeats} conversions per step and {len(captures) - ramps} local "
+              f"capture{'' if len(captures) - ramps == 1 else 's'} of {trim.LOCAL_REPEATS}, {conversions} conversions in all")
     for line in beside:
         print(line)
     print(f"# missing codes: untrimmed {missing_untrimmed or 'none'}, trimmed {missing_trimmed or 'none'}")

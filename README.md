@@ -124,7 +124,9 @@ While designing:
     make trim-demo                  # the tester's trim search with the model as the die
 
 The trim procedure itself runs on a tester as `PYTHONPATH=python python3 -m
-comet_sar.trim search ...` (datasheet, trim). Outside CI, `make crossings`
+comet_sar.trim search ...` (datasheet, trim), with two device commands of the
+tester's own: one converts a full ramp, the other the short segments around
+the 30 carry codes that the search plans. Outside CI, `make crossings`
 runs each block's shortest bench at the corner crossings, `make
 comparator-offset` the comparator's offset over ten mismatch samples, `make
 decision-curve` the decision time at five common modes, `make standin-all`
@@ -134,7 +136,7 @@ whole converter at ff_hot on eight inputs drawn from a fixed seed, `make
 convert-views` the three mismatch samples at tt with sar_ctrl on transistors
 and co-simulated, side by side (about 170 CPU minutes, since signoff runs
 the nominal run with each bench), `make
-trim-ramp` the model bench at tt with the trim search's captures at the
+trim-ramp` the model bench at tt with the trim search's ramps at the
 recommended 8 conversions per step, and `make power-split` the idle power of
 each supply at the three corners.
 
