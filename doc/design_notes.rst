@@ -789,8 +789,8 @@ step for each code changed since. The device is given the plan as a file
 (``python/comet_sar/carries.py``), whose segments must equal the plan. The
 LSB of a local capture is the slope of its measured edges against their
 codes. The codes are then set in the order C5, C6, C7, C8, both halves at
-each step. Each group of carry codes is centred (the mean of its widest
-and narrowest code on one LSB), and its error is first corrected by the
+each step. Each group of carry codes is centred, so that the mean of its
+widest and narrowest width is one LSB, and its error is first corrected by the
 measured step times the moves already chosen for the other half's lower
 capacitors, so that one local capture serves all eight. A code moves only
 where that gains more than a quarter of a step. The first local capture
@@ -821,6 +821,15 @@ drifting by 0.08 LSB per capture, which the first version refused after six
 captures, is accepted at its second local capture, because the drift lies
 inside the 0.085 LSB band. A die drifting by 0.2 LSB per capture is refused
 when its edges leave the planned segments.
+
+The local stage first kept the first version's rule, stopping only when a
+capture at the chosen codes chose them again, with the half-step hysteresis
+of the coarse stage. That left groups up to 0.09 LSB off centre on a die
+with a step of 0.13 LSB. With a quarter-step hysteresis, a die with an
+offset that follows the common mode, a noisy die and one random die of
+twelve kept moving one code back and forth and were refused after six
+captures. The band of 0.085 LSB around the best local capture replaced the
+rule, and those dice now accept at their second local capture.
 
 The first version of the search took each error against the array's
 average unit at code 8, and on ss_cold sample 3 it set C8 of the P half
