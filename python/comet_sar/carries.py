@@ -210,6 +210,16 @@ def add_segment(starts, counts, step, start, count, fail):
     counts.append(count)
 
 
+def parse_codes(words, fail):
+    """The words of a data line after its input as codes from 0 to 1023."""
+    for word in words:
+        if not CODE.match(word):
+            fail(f"code {word!r} is not a whole number")
+        if not 0 <= int(word) < CODES:
+            fail(f"code {word} is outside 0 to {CODES - 1}")
+    return [int(word) for word in words]
+
+
 def parse_number(word):
     """The word as a finite float, or NaN."""
     try:
@@ -217,6 +227,14 @@ def parse_number(word):
     except ValueError:
         return math.nan
     return value if math.isfinite(value) else math.nan
+
+
+def data_lines(lines, first):
+    """Number, text and words of each line from line first on that is neither blank nor a comment."""
+    for number in range(first, len(lines) + 1):
+        text = lines[number - 1].strip()
+        if text and not text.startswith("#"):
+            yield number, text, text.split()
 
 
 def read_header(lines, keys, before, fail):
@@ -240,22 +258,27 @@ def read_header(lines, keys, before, fail):
     return header, line
 
 
-def read_plan(path):
-    """Plan from its file, or CaptureError naming the file, line and fault."""
+def read_head(path, title, version, kind, keys):
+    """Lines, header, first line after the header and the refusal of a segmented file.
+
+    The refusal raises CaptureError naming the file, the line and the fault.
+    """
     def fail(line, what):
         raise CaptureError(f"{path}:{line}: {what}")
 
     lines = read_lines(path, fail)
-    check_title(lines, PLAN_TITLE, PLAN_VERSION, "segment plan", fail)
-    header, first = read_header(lines, PLAN_HEADER, "the first segment", fail)
+    check_title(lines, title, version, kind, fail)
+    header, first = read_header(lines, keys, "the first segment", fail)
+    return lines, header, first, fail
+
+
+def read_plan(path):
+    """Plan from its file, or CaptureError naming the file, line and fault."""
+    lines, header, first, fail = read_head(path, PLAN_TITLE, PLAN_VERSION, "segment plan", PLAN_HEADER)
     step = header["ramp_step"]
 
     starts, counts = [], []
-    for line in range(first, len(lines) + 1):
-        text = lines[line - 1].strip()
-        if not text or text.startswith("#"):
-            continue
-        words = text.split()
+    for line, text, words in data_lines(lines, first):
         if words[0] in PLAN_HEADER:
             fail(line, f"header {words[0]} after the first segment")
         if words[0] != "segment" or len(words) != 3 or not math.isfinite(parse_number(words[1])) \
@@ -328,20 +351,11 @@ def write_local_capture(path, die, trim_p, trim_n, plan, codes_per_segment):
 
 def read_local_capture(path):
     """Local capture from its file, or CaptureError naming the file, line and fault."""
-    def fail(line, what):
-        raise CaptureError(f"{path}:{line}: {what}")
-
-    lines = read_lines(path, fail)
-    check_title(lines, LOCAL_TITLE, LOCAL_VERSION, "capture", fail)
-    header, first = read_header(lines, LOCAL_HEADER, "the first segment", fail)
+    lines, header, first, fail = read_head(path, LOCAL_TITLE, LOCAL_VERSION, "capture", LOCAL_HEADER)
     step, repeats, declared = header["ramp_step"], header["repeats"], header["segments"]
 
     starts, counts, inputs, codes = [], [], [], []
-    for line in range(first, len(lines) + 1):
-        text = lines[line - 1].strip()
-        if not text or text.startswith("#"):
-            continue
-        words = text.split()
+    for line, text, words in data_lines(lines, first):
 
         # segment line
         if words[0] == "segment":
@@ -377,15 +391,8 @@ def read_local_capture(path):
         if abs(value - expected) > step / 2:
             fail(line, f"input {value:.7g} V is off the ramp, step {len(inputs[-1])} of segment {segment} "
                        f"should be {expected:.7g} V")
-        row = []
-        for word in words[1:]:
-            if not CODE.match(word):
-                fail(line, f"code {word!r} is not a whole number")
-            if not 0 <= int(word) < CODES:
-                fail(line, f"code {word} is outside 0 to {CODES - 1}")
-            row.append(int(word))
         inputs[-1].append(value)
-        codes[-1].append(row)
+        codes[-1].append(parse_codes(words[1:], lambda what: fail(line, what)))
 
     if starts and len(inputs[-1]) < counts[-1]:
         fail(len(lines) + 1, f"file ends after {len(inputs[-1])} of {counts[-1]} steps of segment {len(starts)}")

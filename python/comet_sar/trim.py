@@ -14,7 +14,7 @@ from dataclasses import dataclass, field
 import numpy as np
 
 from comet_sar import carries, linearity
-from comet_sar.carries import CODE, DIE_NAME, CaptureError, check_trim, parse_header
+from comet_sar.carries import DIE_NAME, CaptureError, check_trim, parse_codes
 from comet_sar.linearity import CODES, LinearityError, TRIMMED
 
 CAPTURE_TITLE = "comet_sar trim capture"
@@ -114,18 +114,7 @@ def read_capture(path):
     def fail(line, what):
         raise CaptureError(f"{path}:{line}: {what}")
 
-    try:
-        with open(path) as stream:
-            lines = stream.read().split("\n")
-    except OSError as error:
-        raise CaptureError(f"{path}: cannot read: {error.strerror}") from None
-    except UnicodeDecodeError:
-        raise CaptureError(f"{path}: not a text file") from None
-    if lines == [""]:
-        fail(1, "file is empty")
-    if lines[-1] != "":
-        fail(len(lines), "last line has no line end, so the file was cut short")
-    lines.pop()
+    lines = carries.read_lines(path, fail)
 
     # title
     title = lines[0].split()
@@ -138,33 +127,13 @@ def read_capture(path):
                 f"{carries.LOCAL_VERSION}")
 
     # header
-    header = {}
-    number = 1
-    for number, line in enumerate(lines[1:], start=2):
-        text = line.strip()
-        if not text or text.startswith("#"):
-            continue
-        key, _, rest = text.partition(" ")
-        if key not in HEADER:
-            break
-        if key in header:
-            fail(number, f"header {key} given twice")
-        header[key] = parse_header(key, rest.strip(), lambda what: fail(number, what))
-    else:
-        number = len(lines) + 1
-    for key in HEADER:
-        if key not in header:
-            fail(number, f"header {key} missing before the ramp data")
+    header, number = carries.read_header(lines, HEADER, "the ramp data", fail)
 
     # ramp steps
     count, repeats = header["ramp_count"], header["repeats"]
     start, step = header["ramp_start"], header["ramp_step"]
     inputs, codes = [], []
-    for number in range(number, len(lines) + 1):
-        text = lines[number - 1].strip()
-        if not text or text.startswith("#"):
-            continue
-        words = text.split()
+    for number, _, words in carries.data_lines(lines, number):
         if len(inputs) == count:
             fail(number, f"more ramp steps than ramp_count {count}")
         if len(words) != repeats + 1:
@@ -180,15 +149,8 @@ def read_capture(path):
             fail(number, f"input {value:.7g} V does not rise from {inputs[-1]:.7g} V")
         if abs(value - expected) > step / 2:
             fail(number, f"input {value:.7g} V is off the ramp, step {len(inputs)} should be {expected:.7g} V")
-        row = []
-        for word in words[1:]:
-            if not CODE.match(word):
-                fail(number, f"code {word!r} is not a whole number")
-            if not 0 <= int(word) < CODES:
-                fail(number, f"code {word} is outside 0 to {CODES - 1}")
-            row.append(int(word))
         inputs.append(value)
-        codes.append(row)
+        codes.append(parse_codes(words[1:], lambda what: fail(number, what)))
     if len(inputs) < count:
         fail(len(lines) + 1, f"file ends after {len(inputs)} of {count} ramp steps")
 
