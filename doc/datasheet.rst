@@ -134,7 +134,7 @@ co-simulated in Icarus in the three mismatch runs at tt, where the cells on
 CMP_P, CMP_N and CMP_CLK and a kit driver at each output stay on
 transistors. "Model" is the real-number model with parameters from
 the front-end bench on the same transistors at the same corner and sample.
-Every row is from the fresh-clone CI run of 3d78bd9 (``signoff run
+Every row is from the fresh-clone CI run of 360dde2 (``signoff run
 signoff/comet_sar.toml``). Its model rows equal those of the earlier
 ``signoff sim signoff/comet_sar.toml model --corner tt,ss_cold,ff_hot
 --samples 5`` run with the same trim search.
@@ -193,19 +193,20 @@ signoff/comet_sar.toml``). Its model rows equal those of the earlier
      - extracted
    * - DNL after trim, codes from the tester's search
      - at most 0.6 LSB
-     - 0.12 to 0.21, 0.11 to 0.47 and 0.14 to 0.21 LSB
+     - 0.117 to 0.185, 0.115 to 0.182 and 0.142 to 0.189 LSB, never worse
+       than at code 8
      - tt, ss_cold, ff_hot, 5 samples each
      - model
      - model
    * - DNL before trim, code 8 (printed)
      - none
-     - 0.32 to 0.71, 0.34 to 0.71 and 0.32 to 0.72 LSB
+     - 0.25 to 0.78, 0.28 to 0.64 and 0.26 to 0.72 LSB
      - tt, ss_cold, ff_hot, 5 samples each
      - model
      - model
    * - ENOB with kT/C and comparator noise from .noise (stretch)
      - at least 9.3 bits
-     - 9.75 to 9.82, 9.74 to 9.84 and 9.72 to 9.77 bits
+     - 9.78 to 9.80, 9.71 to 9.83 and 9.73 to 9.76 bits
      - tt, ss_cold, ff_hot, 5 samples each
      - model
      - model
@@ -258,10 +259,10 @@ ss_cold.
 
 INL is not a row. Two INL figures are given, as the trim section explains:
 the averaged-code INL that the specification defines, which holds up to
-0.5 LSB of quantization, and the INL from the code edges. On the model the
-edge INL after trim is 0.19 to 0.28, 0.18 to 0.49 and 0.19 to 0.24 LSB at
-tt, ss_cold and ff_hot over the whole range, and 0.33 to 0.61 LSB at code
-8.
+0.5 LSB of quantization, and the INL from the code edges. On the model,
+in the model runs of the same CI run, the edge INL after trim is 0.16 to
+0.30, 0.19 to 0.49 and 0.16 to 0.22 LSB at tt, ss_cold and ff_hot over the
+whole range, and 0.30 to 0.64 LSB at code 8.
 
 .. list-table:: Power by supply, convert runs of the CI run
    :header-rows: 1

@@ -1473,6 +1473,55 @@ found. A copy with ``maxord=1`` had not finished after three times the CPU
 time of the normal copy and was stopped, so the co-simulated run is not
 held at first order.
 
+.. list-table:: ``bash .ci/run`` on a fresh clone of 360dde2, the design with the carry search, empty HOME, 8 cores, nothing else running
+   :header-rows: 1
+
+   * - Work
+     - Figure
+   * - whole CI run
+     - 51.7 minutes, 209.9 CPU minutes (``/usr/bin/time``: 12,531 s user
+       and 63 s system), exit 0. SIGNOFF PASS for all five configurations,
+       304 tests passed and one listed miss
+   * - comet_sar spec
+     - 1,984 s of wall time and about 172 minutes of run time, each run on
+       one core. The three nominal convert runs took 1,819 to 1,927 s of
+       transient analysis with 143,098 to 146,385 Newton iterations, 31.2 to
+       33.1 minutes each with the front end and the model. The three
+       co-simulated runs took 623 to 663 s of analysis (218,393 to 219,195
+       iterations), 10.4 to 11.1 minutes each. The 15 model runs took 106
+       to 176 s each, 36.8 minutes in all: 106 to 127 s at tt, where the
+       corner is the tester's condition and the front end runs once, and
+       153 to 176 s at ss_cold and ff_hot, where it runs again at 1.2 V and
+       27 C. The compare runs took 3.1 minutes and the flow 2.8
+   * - the trim search in the model runs
+     - 2 ramp captures of 2 conversions per step and 2 local captures of 22
+       in every run, 53,592 to 53,900 conversions a die
+   * - comet_sar faults
+     - 968 s of wall time, of which the 15 model runs of trim_reset_track
+       took 83 to 150 s each, 30.6 minutes in all; the search refused every
+       die after its 2 ramp captures
+   * - the other four configurations, the build and pytest
+     - about 8 CPU minutes
+
+Every row figure of this run equals that of the ``signoff sim`` runs of the
+same design (trim procedure, model bench with the carry search), and the
+convert runs gave the figures of the two runs before. The model runs cost
+36.8 CPU minutes against 34.0 and 39.9 in the two runs of the design before
+the carry search: the front end's second run at 1.2 V and 27 C now holds the
+offset and noise benches as well (10 s in ss_cold sample 3), and the faster model
+(profile of a convert run, below) pays for the local captures. The budget of
+200 CPU minutes is missed by 9.9 minutes and stays in ``signoff/pending``.
+The three runs of equal convert decks, 207.0, 226.5 and 209.9 CPU minutes,
+show how much the machine alone moves the figure. On 2 cores the spec
+stage's 172 minutes of runs would take about 86 minutes, the faults about
+17 and the rest about 7, about 110 minutes against the 120 of a CI run. The
+model path costs 67.4 CPU minutes with its fault, and of that the front
+ends take about 45 (50 front-end runs in spec and fault together; in
+ss_cold sample 3 the array deck took 51 and 39 s, the offset deck 11 and 9
+s and the noise deck 2 and 1 s, at the corner and at 1.2 V and 27 C);
+the nominal convert runs, at about 94 CPU minutes of transient analysis,
+are the floor that the plan's three transistor-logic corners set.
+
 Profile of a convert run
 ~~~~~~~~~~~~~~~~~~~~~~~~
 

@@ -519,7 +519,8 @@ the trim search.
        0.181 to 0.182 LSB on that die without noise and at 2, 8 and 32
        conversions per step, against 0.278 at code 8. In the 15 model runs
        dnl_trimmed is 0.115 to 0.189 LSB and never worse than at code 8
-       (0.252 to 0.779), printed side by side.
+       (0.252 to 0.779), printed side by side, in ``signoff sim`` and in
+       the fresh-clone CI run of 360dde2 alike.
    * - R31
      - CI took 252.6 CPU minutes on 8 cores, about 130 minutes on 2, and
        1,406 of the about 1,700 devices of each convert run are sar_ctrl's
@@ -533,9 +534,10 @@ the trim search.
        1,638 s (design notes, sar_ctrl co-simulated in the mismatch runs).
        Fresh-clone CI runs of 3d78bd9 and e5a5308 took 207.0 and 226.5 CPU
        minutes (51.4 and 55.0 minutes on 8 cores, about 108 and 117 minutes
-       on 2 by their longest chains of runs), against the plan's 200 CPU
-       minutes, which stays open in signoff/pending (design notes, CPU
-       time).
+       on 2 by their longest chains of runs), and that of 360dde2, with the
+       carry search, 209.9 CPU minutes (51.7 minutes, about 110 on 2),
+       against the plan's 200 CPU minutes, which stays open in
+       signoff/pending (design notes, CPU time).
    * - R32
      - ``layout/sample_switch.tcl`` writes a cell named (UNNAMED).
      - low

@@ -33,9 +33,9 @@ notes. Its table of every row names the run of each figure. In short:
 | comparator decision at 0.85 mV | within 40 ns | 15.3 ns worst (ss_cold, 0.5 V common mode) | extracted |
 | top-plate parasitic gain error | at most 10 % | 3.01 to 3.48 % | extracted |
 | top plate moved by a minimum-spaced line | at most 0.2 mV | 0.00027 mV worst | extracted |
-| DNL after trim, codes from the tester's search, 5 samples at each corner | at most 0.6 LSB | 0.11 to 0.47 LSB | model |
-| DNL before trim (printed) | | 0.32 to 0.72 LSB | model |
-| ENOB (stretch) | at least 9.3 bits | 9.72 to 9.84 bits | model |
+| DNL after trim, codes from the tester's search, 5 samples at each corner | at most 0.6 LSB | 0.115 to 0.189 LSB, never worse than at code 8 | model |
+| DNL at code 8, before trim (printed) | | 0.25 to 0.78 LSB | model |
+| ENOB (stretch) | at least 9.3 bits | 9.71 to 9.83 bits | model |
 | raw codes of model and transistors, eight inputs | within 1 LSB | 0, 1 and 1 LSB at tt, ss_cold and ff_hot | model and transistors, sar_ctrl on transistors |
 | logic bench and reset test | no failure, no unknown output | 0 and 0 | Icarus, RTL and gates |
 | route and slack of sar_ctrl | no violation, no negative slack | 0 violations, setup 167.04 ns, hold 0.099 ns | OpenROAD, slow and fast, 5 % derate |
@@ -57,21 +57,24 @@ a front-end bench on the same transistors at the same corner and mismatch
 sample, and whose trim codes come from the tester's own search
 (`comet_sar.trim`). The eight inputs span +-0.13 to +-0.92 V, and each is held
 through its own conversion. Every figure of the table is from the
-fresh-clone CI run of 3d78bd9 (`signoff run signoff/comet_sar.toml`), whose
+fresh-clone CI run of 360dde2 (`signoff run signoff/comet_sar.toml`), whose
 model rows equal those of the earlier `signoff sim` runs that the datasheet
 names.
 The comparator and the sample switch have their own configurations
 (`signoff/comparator.toml`, `signoff/sample_switch.toml`), which end
 SIGNOFF PASS.
 
-`signoff/pending`, which CI prints, holds one item: the CPU budget. Two
-fresh-clone CI runs, of 3d78bd9 and e5a5308, passed in 51.4 and 55.0 minutes
-and took 207.0 and 226.5 CPU minutes on 8 cores against the plan's 200, with
-equal figures (design notes, CPU time). The three co-simulated mismatch runs
-took 10 to 11 CPU minutes each, against 32 to 34 with sar_ctrl on
-transistors in the CI run before them. On a 2-core machine the same runs
-would need about 108 and 117 minutes, within the 120 of a CI run but with
-little room.
+`signoff/pending`, which CI prints, holds two items. The first is the CPU
+budget: three fresh-clone CI runs, of 3d78bd9, e5a5308 and 360dde2 (the
+last with the trim search on the carry widths), passed in 51.4, 55.0 and
+51.7 minutes and took 207.0, 226.5 and 209.9 CPU minutes on 8 cores
+against the plan's 200 (design notes, CPU time). On a 2-core machine the
+same runs would need about 108, 117 and 110 minutes, within the 120 of a CI
+run but with little room. The second is the trim range of C8: it reaches
+7 codes (+0.88 LSB) above code 8, while a die at three sigma of capacitor
+mismatch and of the comparator's offset change needs about 4 codes more, and
+recentring it needs the drawn array changed (design notes, trim range of
+C8). The 15 model runs used C8 codes up to 15 and all met the DNL row.
 
 The convert bench holds the time step near 0.1 ns for 10 ns after each
 rising clock edge (a 400 MHz sine on a separate node,
