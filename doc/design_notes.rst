@@ -1502,6 +1502,16 @@ held at first order.
        die after its 2 ramp captures
    * - the other four configurations, the build and pytest
      - about 8 CPU minutes
+   * - second whole CI run, of 858e9da (the same decks and model; the
+       capture readers share their line, header and code parsing, and the
+       records of the run above)
+     - 55.6 minutes, 225.2 CPU minutes (13,447 s user and 68 s system),
+       exit 0, SIGNOFF PASS for all five configurations, 304 tests passed
+       and one listed miss, every row figure equal to the run above. Each
+       simulation took about 6 % longer: the nominal convert runs 1,938 to
+       2,041 s of analysis (33.3 to 35.0 minutes each), the co-simulated
+       runs 643 to 660 s, the 15 model runs 39.3 minutes and the trim fault
+       33.3 minutes; comet_sar spec 2,102 s and faults 1,071 s of wall time
 
 Every row figure of this run equals that of the ``signoff sim`` runs of the
 same design (trim procedure, model bench with the carry search), and the
@@ -1510,11 +1520,13 @@ convert runs gave the figures of the two runs before. The model runs cost
 the carry search: the front end's second run at 1.2 V and 27 C now holds the
 offset and noise benches as well (10 s in ss_cold sample 3), and the faster model
 (profile of a convert run, below) pays for the local captures. The budget of
-200 CPU minutes is missed by 9.9 minutes and stays in ``signoff/pending``.
-The three runs of equal convert decks, 207.0, 226.5 and 209.9 CPU minutes,
-show how much the machine alone moves the figure. On 2 cores the spec
+200 CPU minutes is missed by 9.9 and 25.2 minutes in the two runs and
+stays in ``signoff/pending``. The four runs of equal convert decks, 207.0,
+226.5, 209.9 and 225.2 CPU minutes, show how much the machine alone moves
+the figure. On 2 cores the spec
 stage's 172 minutes of runs would take about 86 minutes, the faults about
-17 and the rest about 7, about 110 minutes against the 120 of a CI run. The
+17 and the rest about 7, about 110 minutes against the 120 of a CI run (about
+116 for the second run). The
 model path costs 67.4 CPU minutes with its fault, and of that the front
 ends take about 45 (50 front-end runs in spec and fault together; in
 ss_cold sample 3 the array deck took 51 and 39 s, the offset deck 11 and 9

@@ -534,8 +534,9 @@ the trim search.
        1,638 s (design notes, sar_ctrl co-simulated in the mismatch runs).
        Fresh-clone CI runs of 3d78bd9 and e5a5308 took 207.0 and 226.5 CPU
        minutes (51.4 and 55.0 minutes on 8 cores, about 108 and 117 minutes
-       on 2 by their longest chains of runs), and that of 360dde2, with the
-       carry search, 209.9 CPU minutes (51.7 minutes, about 110 on 2),
+       on 2 by their longest chains of runs), and those of 360dde2 and
+       858e9da, with the carry search, 209.9 and 225.2 CPU minutes (51.7 and
+       55.6 minutes, about 110 and 116 on 2),
        against the plan's 200 CPU minutes, which stays open in
        signoff/pending (design notes, CPU time).
    * - R32

@@ -65,12 +65,13 @@ The comparator and the sample switch have their own configurations
 SIGNOFF PASS.
 
 `signoff/pending`, which CI prints, holds two items. The first is the CPU
-budget: three fresh-clone CI runs, of 3d78bd9, e5a5308 and 360dde2 (the
-last with the trim search on the carry widths), passed in 51.4, 55.0 and
-51.7 minutes and took 207.0, 226.5 and 209.9 CPU minutes on 8 cores
-against the plan's 200 (design notes, CPU time). On a 2-core machine the
-same runs would need about 108, 117 and 110 minutes, within the 120 of a CI
-run but with little room. The second is the trim range of C8: it reaches
+budget: four fresh-clone CI runs, of 3d78bd9, e5a5308, 360dde2 and 858e9da
+(the last two with the trim search on the carry widths), passed in 51.4,
+55.0, 51.7 and 55.6 minutes and took 207.0, 226.5, 209.9 and 225.2 CPU
+minutes on 8 cores against the plan's 200, with equal figures in each pair
+(design notes, CPU time). On a 2-core machine the same runs would need
+about 108, 117, 110 and 116 minutes, within the 120 of a CI run but with
+little room. The second is the trim range of C8: it reaches
 7 codes (+0.88 LSB) above code 8, while a die at three sigma of capacitor
 mismatch and of the comparator's offset change needs about 4 codes more, and
 recentring it needs the drawn array changed (design notes, trim range of
