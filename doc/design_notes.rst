@@ -1483,10 +1483,11 @@ held at first order.
        and 63 s system), exit 0. SIGNOFF PASS for all five configurations,
        304 tests passed and one listed miss
    * - comet_sar spec
-     - 1,984 s of wall time and about 172 minutes of run time, each run on
-       one core. The three nominal convert runs took 1,819 to 1,927 s of
-       transient analysis with 143,098 to 146,385 Newton iterations, 31.2 to
-       33.1 minutes each with the front end and the model. The three
+     - 1,984 s of wall time and about 172 minutes of run time, each
+       simulation on one core. The three nominal convert runs took 1,819
+       to 1,927 s of transient analysis with 143,098 to 146,385 Newton
+       iterations, 31.2 to 33.1 minutes each with the front end and the
+       model. The three
        co-simulated runs took 623 to 663 s of analysis (218,393 to 219,195
        iterations), 10.4 to 11.1 minutes each. The 15 model runs took 106
        to 176 s each, 36.8 minutes in all: 106 to 127 s at tt, where the
@@ -1518,21 +1519,20 @@ same design (trim procedure, model bench with the carry search), and the
 convert runs gave the figures of the two runs before. The model runs cost
 36.8 CPU minutes against 34.0 and 39.9 in the two runs of the design before
 the carry search: the front end's second run at 1.2 V and 27 C now holds the
-offset and noise benches as well (10 s in ss_cold sample 3), and the faster model
-(profile of a convert run, below) pays for the local captures. The budget of
-200 CPU minutes is missed by 9.9 and 25.2 minutes in the two runs and
-stays in ``signoff/pending``. The four runs of equal convert decks, 207.0,
-226.5, 209.9 and 225.2 CPU minutes, show how much the machine alone moves
-the figure. On 2 cores the spec
-stage's 172 minutes of runs would take about 86 minutes, the faults about
-17 and the rest about 7, about 110 minutes against the 120 of a CI run (about
-116 for the second run). The
-model path costs 67.4 CPU minutes with its fault, and of that the front
-ends take about 45 (50 front-end runs in spec and fault together; in
-ss_cold sample 3 the array deck took 51 and 39 s, the offset deck 11 and 9
-s and the noise deck 2 and 1 s, at the corner and at 1.2 V and 27 C);
-the nominal convert runs, at about 94 CPU minutes of transient analysis,
-are the floor that the plan's three transistor-logic corners set.
+offset and noise benches as well (10 s in ss_cold sample 3), and the faster
+model (profile of a convert run, below) pays for the local captures. The
+budget of 200 CPU minutes is missed by 9.9 and 25.2 minutes in the two runs
+and stays in ``signoff/pending``. The four runs of equal convert decks,
+207.0, 226.5, 209.9 and 225.2 CPU minutes, show how much the machine alone
+moves the figure. On 2 cores the spec stage's 172 minutes of runs would take
+about 86 minutes, the faults about 17 and the rest about 7, about 110
+minutes against the 120 of a CI run (about 116 for the second run). The
+model path costs 67.4 CPU minutes with its fault, and of that the front ends
+take about 45 (50 front-end runs in spec and fault together; in ss_cold
+sample 3 the array deck took 51 and 39 s, the offset deck 11 and 9 s and the
+noise deck 2 and 1 s, at the corner and at 1.2 V and 27 C); the nominal
+convert runs, at about 94 CPU minutes of transient analysis, are the floor
+that the plan's three transistor-logic corners set.
 
 Profile of a convert run
 ~~~~~~~~~~~~~~~~~~~~~~~~
